@@ -1,0 +1,55 @@
+* kumiko-sram pattern bench
+.include spice/kumiko_sram.spice
+.include spice/kumiko_ctrl.spice
+.include spice/kumiko_decoder.spice
+.include spice/kumiko_sedelay.spice
+.include spice/kumiko_array.spice
+.include spice/kumiko_column.spice
+.include build/spice/kumiko_seq.spice
+.include benches/stim/harness.inc
+.include benches/stim/pattern.inc
+
+.options klu method=gear reltol=1e-4
+.save v(vdd) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(ready)
+
+.control
+tran 20p 680n
+
+* reads: edges 19 to 49 in steps of 2 hold the checkerboard, edges 51 to 66 its inverse
+meas tran half find v(vdd) at=1n
+let half = half / 2
+let errors = 0
+let checked = 0
+let address = 0
+while address < 32
+  if address < 16
+    let k = 19 + 2 * address
+    let a = address
+    let inverse = 0
+  else
+    let k = 51 + address - 16
+    let a = address - 16
+    let inverse = 1
+  end
+  let t = 5n + k * 10n + 9n
+  let bit = 0
+  while bit < 16
+    let want = (a + bit) - 2 * floor((a + bit) / 2)
+    if inverse > 0
+      let want = 1 - want
+    end
+    meas tran qv find v(q$&bit) at=$&t
+    let got = qv > half
+    if got ne want
+      let errors = errors + 1
+      echo miss at address $&a bit $&bit
+    end
+    let checked = checked + 1
+    let bit = bit + 1
+  end
+  let address = address + 1
+end
+echo bits_checked = $&checked
+echo bit_errors = $&errors
+.endc
+.end

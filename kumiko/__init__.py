@@ -1,0 +1,1 @@
+"""kumiko-sram measurement and model code."""

@@ -1,0 +1,67 @@
+// Power-down sequencer
+
+module kumiko_seq (
+  input  logic       CLK,
+  input  logic       PD,
+  input  logic       RST_N,
+  output logic [3:0] HDR_N,
+  output logic       CLAMP,
+  output logic       PRST_N,
+  output logic       RAIL_EN,
+  output logic       WLS_EN,
+  output logic       ISO_N,
+  output logic       READY
+);
+
+  // State codes, each the output word {HDR_N, CLAMP, PRST_N, RAIL_EN, WLS_EN, ISO_N, READY}
+  localparam logic [9:0] SLEEP  = 10'b1111_1_0_0_0_0_0;
+  localparam logic [9:0] WAKE1  = 10'b1110_1_0_1_0_0_0;
+  localparam logic [9:0] WAKE2  = 10'b0000_1_0_1_0_0_0;
+  localparam logic [9:0] ACTIVE = 10'b0000_0_1_1_1_1_1;
+  localparam logic [9:0] DRAIN  = 10'b0000_0_1_1_1_1_0;
+
+  // The state register is the output register, so every output comes from its own flop
+  // and can't glitch
+  (* fsm_encoding = "none" *) logic [9:0] state;
+  logic [9:0] next;
+  logic       gated_clock;
+
+  assign {HDR_N, CLAMP, PRST_N, RAIL_EN, WLS_EN, ISO_N, READY} = state;
+
+  // Decode the state from the bits that tell it apart
+  logic asleep, waking1, waking2;
+  assign asleep  = !RAIL_EN;
+  assign waking1 = RAIL_EN && HDR_N[3];
+  assign waking2 = CLAMP && !HDR_N[3];
+
+  // Next state
+  always_comb begin
+    if (asleep)
+      next = PD ? SLEEP : WAKE1;
+    else if (waking1)
+      next = PD ? SLEEP : WAKE2;
+    else if (waking2)
+      next = PD ? SLEEP : ACTIVE;
+    else if (READY)
+      next = PD ? DRAIN : ACTIVE;
+    else
+      next = SLEEP;
+  end
+
+  always_ff @(posedge gated_clock or negedge RST_N)
+    if (!RST_N)
+      state <= SLEEP;
+    else
+      state <= next;
+
+  // Hold the clock high while asleep with PD high. The latch is transparent only while
+  // CLK is high, where the OR output is high anyway, so the gate opens and closes
+  // without a runt pulse. PD falling in the low phase reopens it at the next rising
+  // edge, and the edge after that is the first one the flops see.
+  logic hold, hold_latched;
+  assign hold = HDR_N[0] && PD;
+
+  (* keep *) sg13g2_dlhq_1 hold_latch (.Q(hold_latched), .D(hold), .GATE(CLK));
+  (* keep *) sg13g2_or2_1 clock_gate (.X(gated_clock), .A(CLK), .B(hold_latched));
+
+endmodule
