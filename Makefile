@@ -1,12 +1,24 @@
+# kumiko-sram build, sign-off and tests
+
+SHELL := /bin/bash
+PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 XSCHEM := PDK=ihp-sg13g2 XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/xschem xschem -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory'
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
+GENERATED := spice/kumiko_column.spice spice/kumiko_array.spice spice/kumiko_decoder.spice
+STIMULUS := $(addprefix benches/stim/,harness.inc pattern.inc access.inc power.inc pdentry.inc wake.inc leak.inc)
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists symbols
-all: netlists
+.PHONY: all views netlists signoff test pytest clean
+all: views signoff
+
+views: netlists build/spice/kumiko_seq.spice $(GENERATED) $(STIMULUS)
 
 netlists: $(NETLISTS)
+
+include rtl/seq.mk
 
 # netlist a leaf cell; its symbol sets the port order
 build/xschem/%.spice: xschem/%.sch xschem/%.sym
@@ -14,9 +26,24 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	cd xschem && $(XSCHEM) -n -s --tcl 'set top_is_subckt 1' -o $(CURDIR)/build/xschem $*.sch
 	@test -s $@
 
-# regenerate a symbol from its schematic's pins
-xschem/%.sym: xschem/%.sch
-	@mkdir -p $(HOME)/.xschem
-	cd xschem && $(XSCHEM) --command 'xschem make_symbol; xschem exit closewindow force' $*.sch
+# regular levels and bench stimulus, committed with their scripts
+$(GENERATED) &: spice/generate.py
+	$(PYTHON) spice/generate.py
 
-symbols: $(LEAVES:%=xschem/%.sym)
+$(STIMULUS) &: benches/stimulus.py
+	$(PYTHON) benches/stimulus.py
+
+# every configuration, whole; only SIGNOFF PASS is signed off
+signoff: views
+	@set -e -o pipefail; for config in $(CONFIGS); do \
+	  echo "signoff run $$config"; \
+	  signoff run $$config | tee build/signoff-$$(basename $$config .toml).log; \
+	done
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+test: views pytest signoff
+
+clean:
+	rm -rf build

@@ -33,6 +33,10 @@ let step = supply / 600
 op
 let vwl_mv = v(wl) * 1000
 print vwl_mv
+if v(wl) > supply - 0.02 or v(wl) < supply / 2
+  echo "snm: the word line is not on the read rail"
+  quit 1
+end
 
 * right half: Q forced, QB read
 dc vsweep 0 $&supply $&step

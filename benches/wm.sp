@@ -31,6 +31,13 @@ if q_start < 0.9 * supply or qb_start > 0.1 * supply
   quit 1
 end
 
+let q_end = v(q)[length(v(q)) - 1]
+let qb_end = v(qb)[length(v(qb)) - 1]
+if q_end > qb_end
+  echo "wm: the cell did not flip with BL at 0 V"
+  quit 1
+end
+
 meas dc wm_v find v(bl) when v(q)=v(qb)
 let wm_mv = wm_v * 1000
 print wm_mv

@@ -58,6 +58,9 @@ def lobe_squares(q_forced, qb_free, qb_forced, q_free):
     across = Q - QB runs perpendicular to the square's diagonal and along = Q + QB
     runs with it. Along one diagonal line the gap between the halves is the
     square's diagonal times sqrt(2), so the side is half the gap in `along`.
+
+    The Q-high lobe is the one below the diagonal Q = QB, next to the stable
+    point at Q = VDD. A higher threshold on the QB pull-down shrinks it.
     """
     right_across = q_forced - qb_free
     right_along = q_forced + qb_free
@@ -113,8 +116,8 @@ def main(argv):
         print(f"snm: {error}", file=sys.stderr)
         return 1
 
-    # The cell is read with Q high, so that lobe is reported in every sample.
-    # Taking the smaller lobe would fold the distribution and flatter its sigma.
+    # Report the same lobe in every sample. The smaller lobe of each sample
+    # would fold the distribution and flatter its mean minus 4 sigma.
     print(f"snm_mv = {snm:.3f}")
     print(f"snm_small_mv = {small:.3f}")
     print(f"snm_large_mv = {large:.3f}")

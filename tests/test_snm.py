@@ -35,8 +35,8 @@ def write_half(path, forced, free, vdd=VDD):
 
 def write_run(folder, right, left):
     """Write the Q-forced half (QB of Q) and the QB-forced half (Q of QB)."""
-    write_half(folder / snm.RIGHT_HALF, *right)
-    write_half(folder / snm.LEFT_HALF, *left)
+    write_half(folder / "snm_q.txt", *right)
+    write_half(folder / "snm_qb.txt", *left)
 
 
 def run_entry(folder):
@@ -107,6 +107,33 @@ def test_simulated_butterfly_against_brute_force():
     q_high, q_low = snm.lobe_squares(*right, *left)
     assert q_high == pytest.approx(brute_force_q_high(right, left), abs=2e-4)
     assert 0.1 < q_low < 0.5
+
+
+def test_simulated_lobe_assignment(tmp_path):
+    # The QB pull-down gate was run 50 mV below Q, which raises the low level of
+    # QB while Q is high, so only the Q-high lobe may shrink.
+    nominal = snm.lobe_squares(*snm.load_half(CASES / "snm_tt_q.txt")[:2],
+                               *snm.load_half(CASES / "snm_tt_qb.txt")[:2])
+    weak = snm.lobe_squares(*snm.load_half(CASES / "snm_weak_qb_pulldown_q.txt")[:2],
+                            *snm.load_half(CASES / "snm_weak_qb_pulldown_qb.txt")[:2])
+    assert nominal[0] == pytest.approx(nominal[1], abs=1e-3)
+    assert weak[0] == pytest.approx(0.2751, abs=1e-3)
+    assert weak[1] == pytest.approx(0.3179, abs=1e-3)
+    assert weak[0] < nominal[0] - 0.01
+    assert weak[1] > nominal[1] + 0.01
+
+    for half in ("q", "qb"):
+        (tmp_path / f"snm_{half}.txt").write_text((CASES / f"snm_weak_qb_pulldown_{half}.txt").read_text())
+    result, figures = run_entry(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures == pytest.approx({"snm_mv": 275.1, "snm_small_mv": 275.1, "snm_large_mv": 317.9}, abs=1.0)
+
+
+def test_deck_writes_the_halves_the_script_reads():
+    deck = (ROOT / "benches" / "snm.sp").read_text()
+    assert "wrdata snm_q.txt v(qb) v(vdd)" in deck
+    assert "wrdata snm_qb.txt v(q) v(vdd)" in deck
+    assert (snm.RIGHT_HALF, snm.LEFT_HALF) == ("snm_q.txt", "snm_qb.txt")
 
 
 def test_thin_lobe():
