@@ -9,11 +9,11 @@
 .include benches/stim/harness.inc
 .include benches/stim/pattern.inc
 
-.options klu method=gear reltol=1e-4
+.options klu method=gear
 .save v(vdd) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(ready)
 
 .control
-tran 20p 680n
+tran 0.1n 680n 0 0.2n
 
 * reads: edges 19 to 49 in steps of 2 hold the checkerboard, edges 51 to 66 its inverse
 meas tran half find v(vdd) at=1n
@@ -38,8 +38,13 @@ while address < 32
     if inverse > 0
       let want = 1 - want
     end
+    let qv = -1
     meas tran qv find v(q$&bit) at=$&t
-    let got = qv > half
+    if qv < 0
+      echo "pattern: no sample of q$&bit at $&t s"
+      quit 1
+    end
+    let got = qv gt half
     if got ne want
       let errors = errors + 1
       echo miss at address $&a bit $&bit

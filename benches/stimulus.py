@@ -81,6 +81,20 @@ def cell_ic(words):
     return lines
 
 
+def sleep_ic(pd_start, vddp_discharged=True):
+    """.ic of the storage nodes that reset leaves undefined, and of VDDP.
+
+    The operating point would otherwise put these latches at their metastable
+    point, and their later fall off it stalls the transient.
+    """
+    hold = "{vdd}" if pd_start else "0"
+    lines = [f".ic v(xdut.xseq.xhold_latch.qint)={hold}"]
+    lines += [f".ic v(xdut.xout.xo{bit}.lq)=0" for bit in range(BITS)]
+    if vddp_discharged:
+        lines.append(".ic v(xdut.vddp)=0")
+    return lines
+
+
 def write_file(name, title, lines):
     path = STIM / name
     path.write_text(BANNER.format(title=title) + "\n".join(lines) + "\n")
@@ -95,14 +109,19 @@ def pattern():
         cycles.append((True, a, checkerboard(a) ^ 0xFFFF))
     cycles += [(False, a, 0) for a in range(WORDS)]
     assert len(cycles) == 64
-    lines = control_sources([], 0) + access_sources(cycles, 3)
+    # start every word at the inverse of its first write, so that a lost write reads wrong
+    words = {a: checkerboard(a) ^ 0xFFFF for a in range(WORDS)}
+    lines = control_sources([], 0) + access_sources(cycles, 3) + cell_ic(words) + sleep_ic(0)
     write_file("pattern.inc", "pattern: 64 accesses from edge 3, PD low", lines)
 
 
 def access():
     # two opposing words, read one after the other
     cycles = [(True, 5, 0x5555), (True, 10, 0xAAAA), (False, 5, 0), (False, 10, 0)]
-    lines = control_sources([], 0) + access_sources(cycles, 3)
+    words = {a: 0 for a in range(WORDS)}
+    words[5] = 0xAAAA
+    words[10] = 0x5555
+    lines = control_sources([], 0) + access_sources(cycles, 3) + cell_ic(words) + sleep_ic(0)
     write_file("access.inc", "access: writes at edges 3 and 4, reads at edges 5 and 6", lines)
 
 
@@ -114,7 +133,8 @@ def power():
         data = 0x5A5A if index % 2 == 0 else 0xA5A5
         cycles.append((True, address, data))
         cycles.append((False, address, 0))
-    lines = control_sources([], 0) + access_sources(cycles, 3)
+    words = {a: 0 for a in range(WORDS)}
+    lines = control_sources([], 0) + access_sources(cycles, 3) + cell_ic(words) + sleep_ic(0)
     write_file("power.inc", "power: 12 accesses from edge 3, writes and reads alternating", lines)
 
 
@@ -122,7 +142,9 @@ def pdentry():
     # a write sampled at the same edge as PD, then DRAIN and SLEEP
     cycles = [(True, 9, 0xFFFF), (True, 9, 0x0000), (True, 9, 0x5A3C)]
     pd_time = edge(5) - SETUP
-    lines = control_sources([(pd_time, 1)], 0) + access_sources(cycles, 3)
+    words = {a: 0 for a in range(WORDS)}
+    words[9] = 0x5A3C ^ 0xFFFF
+    lines = control_sources([(pd_time, 1)], 0) + access_sources(cycles, 3) + cell_ic(words) + sleep_ic(0)
     write_file("pdentry.inc", "pdentry: writes at edges 3 to 5, PD sampled at edge 5", lines)
 
 
@@ -132,29 +154,34 @@ def wake():
     words[9] = 0x5A3C
     cycles = [None, None, None, (False, 9, 0)] + [None] * 9 + [(False, 9, 0)]
     release = edge(2) + 0.5
-    lines = control_sources([(release, 0)], 1) + access_sources(cycles, 3) + cell_ic(words)
+    lines = control_sources([(release, 0)], 1) + access_sources(cycles, 3) + cell_ic(words) + sleep_ic(1)
     write_file("wake.inc", "wake: PD released at edge 2 + 0.5 ns, reads at edges 6 and 16", lines)
 
 
 def leak():
     # asleep with the clock running
     words = {a: checkerboard(a) for a in range(WORDS)}
-    lines = control_sources([], 1) + access_sources([], 3) + cell_ic(words)
+    # VDDP is left to settle at its own leakage level
+    lines = control_sources([], 1) + access_sources([], 3) + cell_ic(words) + sleep_ic(1, vddp_discharged=False)
     write_file("leak.inc", "leak: asleep from the start, CLK at 100 MHz", lines)
 
 
 def harness():
-    # input buffers, macro and output loads shared by every macro bench
+    # 200 ohm sources with 20 fF of wire, input buffers, macro behind its current meter, output loads
     lines = []
     for name in ["clk", "rst_n", "pd", "trim1", "trim0"] + INPUTS:
         lines.append(f"R{name} {name}_src {name}_r 200")
+        lines.append(f"C{name} {name}_r 0 20f")
         lines.append(f"XB{name} {name} {name}_r vdd 0 sg13g2_buf_1")
     data = " ".join(f"d{b}" for b in reversed(range(BITS)))
     q = " ".join(f"q{b}" for b in reversed(range(BITS)))
-    lines.append(f"XDUT clk cs we a3 a2 a1 a0 {data} {q} pd rst_n ready trim1 trim0 vdd 0 kumiko_sram")
+    lines.append(f"XDUT clk cs we a3 a2 a1 a0 {data} {q} pd rst_n ready trim1 trim0 vdd_macro 0 kumiko_sram")
     for name in [f"q{b}" for b in range(BITS)] + ["ready"]:
         lines.append(f"XL{name} {name}_ff clk {name} rst_n vdd 0 sg13g2_dfrbpq_1")
     lines.append("Vdd vdd 0 {vdd}")
+    # A 0 V source as the meter slowed every transient about three times, so
+    # the macro's current is read across a 10 mOhm resistor instead.
+    lines.append("Rmacro vdd vdd_macro 10m")
     write_file("harness.inc", "harness: input buffers, macro, flip-flop loads on Q and READY", lines)
 
 

@@ -13,12 +13,9 @@ XISO Q lq ISO_N VDD VSS sg13g2_and2_1
 .subckt kumiko_ctrl CLK CS WE A3 A2 A1 A0
 + D15 D14 D13 D12 D11 D10 D9 D8 D7 D6 D5 D4 D3 D2 D1 D0
 + PRST_N READY ISO_N DEL
-+ A3R A3R_N A2R A2R_N A1R A1R_N A0R A0R_N WLEN PCHB SAE WDE WRITE
++ A3R A3R_N A2R A2R_N A1R A1R_N A0R A0R_N WLEN PCHB SAE WDE WRITE RDS
 + DIN15 DIN14 DIN13 DIN12 DIN11 DIN10 DIN9 DIN8 DIN7 DIN6 DIN5 DIN4 DIN3 DIN2 DIN1 DIN0
 + DINB15 DINB14 DINB13 DINB12 DINB11 DINB10 DINB9 DINB8 DINB7 DINB6 DINB5 DINB4 DINB3 DINB2 DINB1 DINB0
-+ OUT15 OUT14 OUT13 OUT12 OUT11 OUT10 OUT9 OUT8 OUT7 OUT6 OUT5 OUT4 OUT3 OUT2 OUT1 OUT0
-+ OUTB15 OUTB14 OUTB13 OUTB12 OUTB11 OUTB10 OUTB9 OUTB8 OUTB7 OUTB6 OUTB5 OUTB4 OUTB3 OUTB2 OUTB1 OUTB0
-+ Q15 Q14 Q13 Q12 Q11 Q10 Q9 Q8 Q7 Q6 Q5 Q4 Q3 Q2 Q1 Q0
 + VDDP VDD VSS
 
 * register clock, 22 flip-flops
@@ -30,7 +27,7 @@ XCSG csg CS READY VDDP VSS sg13g2_and2_1
 
 * input registers, reset by PRST_N while VDDP ramps
 XRCS acc acc_n ckr csg PRST_N VDDP VSS sg13g2_dfrbp_1
-XRWE we we_n ckr WE PRST_N VDDP VSS sg13g2_dfrbp_1
+XRWE we_q we_q_n ckr WE PRST_N VDDP VSS sg13g2_dfrbp_1
 XRA3 A3R A3R_N ckr A3 PRST_N VDDP VSS sg13g2_dfrbp_1
 XRA2 A2R A2R_N ckr A2 PRST_N VDDP VSS sg13g2_dfrbp_1
 XRA1 A1R A1R_N ckr A1 PRST_N VDDP VSS sg13g2_dfrbp_1
@@ -60,7 +57,7 @@ XPH ph ckd acc VDDP VSS sg13g2_and2_1
 XPCH PCHB ph VDDP VSS sg13g2_buf_4
 
 * word line enable, cut at SAE on a read and held to the falling edge on a write
-XRDEND rdend SAE we_n VDDP VSS sg13g2_nand2_1
+XRDEND rdend SAE we_q_n VDDP VSS sg13g2_nand2_1
 XWLEN wlen0 ph rdend VDDP VSS sg13g2_and2_1
 XWLBUF WLEN wlen0 VDDP VSS sg13g2_buf_4
 
@@ -70,32 +67,39 @@ XSAEI sae0 saen VDDP VSS sg13g2_inv_1
 XSAEBUF SAE sae0 VDDP VSS sg13g2_buf_8
 
 * write enable onto the bitlines
-XWDE wde0 ph we VDDP VSS sg13g2_and2_1
+XWDE wde0 ph we_q VDDP VSS sg13g2_and2_1
 XWDEBUF WDE wde0 VDDP VSS sg13g2_buf_4
 
 * read strobe for the output latch, late enough for the sense latch to have split
 XRDLY saed SAE VDDP VSS sg13g2_dlygate4sd1_1
-XRDS rds0 saed we_n VDDP VSS sg13g2_and2_1
-XRDSBUF rds rds0 VDDP VSS sg13g2_buf_2
+XRDS rds0 saed we_q_n VDDP VSS sg13g2_and2_1
+XRDSBUF RDS rds0 VDDP VSS sg13g2_buf_2
 
 * rail select on the VDD side, isolated like Q
-XWRITE WRITE we ISO_N VDD VSS sg13g2_and2_1
-
-* output latch and isolation
-XO15 OUT15 OUTB15 rds ISO_N Q15 VDDP VDD VSS kumiko_outbit
-XO14 OUT14 OUTB14 rds ISO_N Q14 VDDP VDD VSS kumiko_outbit
-XO13 OUT13 OUTB13 rds ISO_N Q13 VDDP VDD VSS kumiko_outbit
-XO12 OUT12 OUTB12 rds ISO_N Q12 VDDP VDD VSS kumiko_outbit
-XO11 OUT11 OUTB11 rds ISO_N Q11 VDDP VDD VSS kumiko_outbit
-XO10 OUT10 OUTB10 rds ISO_N Q10 VDDP VDD VSS kumiko_outbit
-XO9 OUT9 OUTB9 rds ISO_N Q9 VDDP VDD VSS kumiko_outbit
-XO8 OUT8 OUTB8 rds ISO_N Q8 VDDP VDD VSS kumiko_outbit
-XO7 OUT7 OUTB7 rds ISO_N Q7 VDDP VDD VSS kumiko_outbit
-XO6 OUT6 OUTB6 rds ISO_N Q6 VDDP VDD VSS kumiko_outbit
-XO5 OUT5 OUTB5 rds ISO_N Q5 VDDP VDD VSS kumiko_outbit
-XO4 OUT4 OUTB4 rds ISO_N Q4 VDDP VDD VSS kumiko_outbit
-XO3 OUT3 OUTB3 rds ISO_N Q3 VDDP VDD VSS kumiko_outbit
-XO2 OUT2 OUTB2 rds ISO_N Q2 VDDP VDD VSS kumiko_outbit
-XO1 OUT1 OUTB1 rds ISO_N Q1 VDDP VDD VSS kumiko_outbit
-XO0 OUT0 OUTB0 rds ISO_N Q0 VDDP VDD VSS kumiko_outbit
+XWRITE WRITE we_q ISO_N VDD VSS sg13g2_and2_1
 .ends kumiko_ctrl
+
+* The output bits are a subcircuit of their own because ngspice renames a node
+* that shares a parameter's name (VDD) once a call has 100 nodes or more.
+.subckt kumiko_outlatch
++ OUT15 OUT14 OUT13 OUT12 OUT11 OUT10 OUT9 OUT8 OUT7 OUT6 OUT5 OUT4 OUT3 OUT2 OUT1 OUT0
++ OUTB15 OUTB14 OUTB13 OUTB12 OUTB11 OUTB10 OUTB9 OUTB8 OUTB7 OUTB6 OUTB5 OUTB4 OUTB3 OUTB2 OUTB1 OUTB0
++ Q15 Q14 Q13 Q12 Q11 Q10 Q9 Q8 Q7 Q6 Q5 Q4 Q3 Q2 Q1 Q0
++ RDS ISO_N VDDP VDD VSS
+XO15 OUT15 OUTB15 RDS ISO_N Q15 VDDP VDD VSS kumiko_outbit
+XO14 OUT14 OUTB14 RDS ISO_N Q14 VDDP VDD VSS kumiko_outbit
+XO13 OUT13 OUTB13 RDS ISO_N Q13 VDDP VDD VSS kumiko_outbit
+XO12 OUT12 OUTB12 RDS ISO_N Q12 VDDP VDD VSS kumiko_outbit
+XO11 OUT11 OUTB11 RDS ISO_N Q11 VDDP VDD VSS kumiko_outbit
+XO10 OUT10 OUTB10 RDS ISO_N Q10 VDDP VDD VSS kumiko_outbit
+XO9 OUT9 OUTB9 RDS ISO_N Q9 VDDP VDD VSS kumiko_outbit
+XO8 OUT8 OUTB8 RDS ISO_N Q8 VDDP VDD VSS kumiko_outbit
+XO7 OUT7 OUTB7 RDS ISO_N Q7 VDDP VDD VSS kumiko_outbit
+XO6 OUT6 OUTB6 RDS ISO_N Q6 VDDP VDD VSS kumiko_outbit
+XO5 OUT5 OUTB5 RDS ISO_N Q5 VDDP VDD VSS kumiko_outbit
+XO4 OUT4 OUTB4 RDS ISO_N Q4 VDDP VDD VSS kumiko_outbit
+XO3 OUT3 OUTB3 RDS ISO_N Q3 VDDP VDD VSS kumiko_outbit
+XO2 OUT2 OUTB2 RDS ISO_N Q2 VDDP VDD VSS kumiko_outbit
+XO1 OUT1 OUTB1 RDS ISO_N Q1 VDDP VDD VSS kumiko_outbit
+XO0 OUT0 OUTB0 RDS ISO_N Q0 VDDP VDD VSS kumiko_outbit
+.ends kumiko_outlatch
