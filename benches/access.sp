@@ -20,18 +20,18 @@
 .control
 tran 0.1n 80n 0 0.2n
 
-meas tran half find v(vdd) at=1n
-let half = half / 2
+meas tran supply find v(vdd) at=1n
+let half = supply / 2
 
 * check both reads: word 5 holds 0x5555 at edge 5, word 10 holds 0xAAAA at edge 6
 let bit = 0
 while bit < 16
   let want5 = 1 - (bit - 2 * floor(bit / 2))
   let want10 = 1 - want5
-  meas tran q5 find v(q$&bit) at=64n
-  meas tran q10 find v(q$&bit) at=74n
-  let got5 = q5 gt half
-  let got10 = q10 gt half
+  meas tran read_first find v(q$&bit) at=64n
+  meas tran read_second find v(q$&bit) at=74n
+  let got5 = read_first gt half
+  let got10 = read_second gt half
   let wrong = abs(got5 - want5) + abs(got10 - want10)
   if wrong > 0
     echo "access: q$&bit reads wrong"

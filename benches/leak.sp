@@ -21,8 +21,8 @@ let i_macro = (v(vdd) - v(vdd_macro)) / 0.01
 meas tran i_avg avg i_macro from=50n to=100n
 let i_pd_ua = i_avg * 1e6
 print i_pd_ua
-meas tran vddp_sleep_mv find v(xdut.vddp) at=100n
-let vddp_sleep_mv = vddp_sleep_mv * 1000
+meas tran vddp_end find v(xdut.vddp) at=100n
+let vddp_sleep_mv = vddp_end * 1000
 print vddp_sleep_mv
 .endc
 .end

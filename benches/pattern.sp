@@ -16,8 +16,8 @@
 tran 0.1n 680n 0 0.2n
 
 * reads: edges 19 to 49 in steps of 2 hold the checkerboard, edges 51 to 66 its inverse
-meas tran half find v(vdd) at=1n
-let half = half / 2
+meas tran supply find v(vdd) at=1n
+let half = supply / 2
 let errors = 0
 let checked = 0
 let address = 0

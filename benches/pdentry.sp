@@ -19,12 +19,12 @@
 .control
 tran 0.1n 100n 0 0.2n
 
-meas tran half find v(vdd) at=1n
-let half = half / 2
+meas tran supply find v(vdd) at=1n
+let half = supply / 2
 
 * the write of 0x5A3C into word 9 was sampled with PD, so it must be in the cells once asleep
-meas tran vddp_asleep_mv find v(xdut.vddp) at=100n
-let vddp_asleep_mv = vddp_asleep_mv * 1000
+meas tran vddp_end find v(xdut.vddp) at=100n
+let vddp_asleep_mv = vddp_end * 1000
 print vddp_asleep_mv
 let errors = 0
 let bit = 0

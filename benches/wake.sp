@@ -20,8 +20,8 @@
 * as after a long sleep, while the cells and the always-on side are settled.
 tran 0.1n 180n 0 0.2n
 
-meas tran half find v(vdd) at=1n
-let half = half / 2
+meas tran supply find v(vdd) at=1n
+let half = supply / 2
 
 * edges: PD released after edge 2, E1 at edge 3, READY at E3 (edge 5), first read at E4 (edge 6)
 meas tran t_release when v(pd)=half fall=1

@@ -56,8 +56,8 @@ XPH ph ckd acc VDDP VSS sg13g2_and2_1
 * precharge off for the access phase
 XPCH PCHB ph VDDP VSS sg13g2_buf_4
 
-* word line enable, cut at SAE on a read and held to the falling edge on a write
-XRDEND rdend SAE we_q_n VDDP VSS sg13g2_nand2_1
+* word line enable, cut by the sense-enable latch on a read and held to the falling edge on a write
+XRDEND rdend sae0 we_q_n VDDP VSS sg13g2_nand2_1
 XWLEN wlen0 ph rdend VDDP VSS sg13g2_and2_1
 XWLBUF WLEN wlen0 VDDP VSS sg13g2_buf_4
 

@@ -5,11 +5,11 @@ V {}
 S {}
 E {}
 T {Underdriven word line rail and rail select} -300 -400 0 0 0.4 0.4 {}
-T {0.7u always on: about 2.7k, 120 mV below VDD at 4 bleed units} 40 -160 0 0 0.2 0.2 {}
-T {0.15/2 units: about 11 uA each in saturation, so the step follows the unit count} 240 -160 0 0 0.2 0.2 {}
+T {0.52u always on: about 3.6k, 120 mV below VDD at 4 bleed units} 40 -160 0 0 0.2 0.2 {}
+T {0.15/2.7 units: about 8 uA each in saturation, so the step follows the unit count} 240 -160 0 0 0.2 0.2 {}
 T {1u switches: a few mV of the leg drop} 340 90 0 0 0.2 0.2 {}
 T {RAIL_EN in series with every leg, so power-down stops all bleed at any code} 640 260 0 0 0.2 0.2 {}
-T {2 pF: 16 mV droop when a 30 fF word line rises, 5 ns settling with 2.7k} 1240 -160 0 0 0.2 0.2 {}
+T {2 pF: 16 mV droop when a 30 fF word line rises, 7 ns settling with 3.6k} 1240 -160 0 0 0.2 0.2 {}
 T {6u selects: small drop in series with the 2u driver during a word line rise} 40 340 0 0 0.2 0.2 {}
 T {Select NANDs on VDD: WLS_EN low turns both selects off in power-down} 640 760 0 0 0.2 0.2 {}
 C {iopin.sym} -300 -340 0 1 {name=p1 lab=VDD}
@@ -21,17 +21,17 @@ C {iopin.sym} -300 -240 0 1 {name=p6 lab=TRIM0}
 C {iopin.sym} -300 -220 0 1 {name=p7 lab=WRITE}
 C {iopin.sym} -300 -200 0 1 {name=p8 lab=VWLD}
 C {iopin.sym} -300 -180 0 1 {name=p9 lab=VWLR}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -100 0 0 {name=MDIV l=0.13u w=0.7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -100 0 0 {name=MDIV l=0.13u w=0.52u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -130 0 1 {name=lMDIVt lab=VDD}
 C {lab_pin.sym} -20 -100 0 0 {name=lMDIVg lab=VSS}
 C {lab_pin.sym} 20 -70 0 1 {name=lMDIVs lab=VWLR}
 C {lab_pin.sym} 20 -100 0 1 {name=lMDIVb lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 -100 0 0 {name=MBLEED0A l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -100 0 0 {name=MBLEED0A l=2.7u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -130 0 1 {name=lMBLEED0At lab=VWLR}
 C {lab_pin.sym} 180 -100 0 0 {name=lMBLEED0Ag lab=VDD}
 C {lab_pin.sym} 220 -70 0 1 {name=lMBLEED0As lab=LEG0}
 C {lab_pin.sym} 220 -100 0 1 {name=lMBLEED0Ab lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -100 0 0 {name=MBLEED0B l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -100 0 0 {name=MBLEED0B l=2.7u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -130 0 1 {name=lMBLEED0Bt lab=VWLR}
 C {lab_pin.sym} 380 -100 0 0 {name=lMBLEED0Bg lab=VDD}
 C {lab_pin.sym} 420 -70 0 1 {name=lMBLEED0Bs lab=LEG0}
@@ -41,7 +41,7 @@ C {lab_pin.sym} 320 20 0 1 {name=lMEN0t lab=LEG0}
 C {lab_pin.sym} 280 50 0 0 {name=lMEN0g lab=RAIL_EN}
 C {lab_pin.sym} 320 80 0 1 {name=lMEN0s lab=VSS}
 C {lab_pin.sym} 320 50 0 1 {name=lMEN0b lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 -100 0 0 {name=MBLEED1 l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 -100 0 0 {name=MBLEED1 l=2.7u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -130 0 1 {name=lMBLEED1t lab=VWLR}
 C {lab_pin.sym} 580 -100 0 0 {name=lMBLEED1g lab=VDD}
 C {lab_pin.sym} 620 -70 0 1 {name=lMBLEED1s lab=LEG1}
@@ -56,12 +56,12 @@ C {lab_pin.sym} 620 170 0 1 {name=lMEN1t lab=LEG1S}
 C {lab_pin.sym} 580 200 0 0 {name=lMEN1g lab=RAIL_EN}
 C {lab_pin.sym} 620 230 0 1 {name=lMEN1s lab=VSS}
 C {lab_pin.sym} 620 200 0 1 {name=lMEN1b lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 -100 0 0 {name=MBLEED2A l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 -100 0 0 {name=MBLEED2A l=2.7u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 -130 0 1 {name=lMBLEED2At lab=VWLR}
 C {lab_pin.sym} 780 -100 0 0 {name=lMBLEED2Ag lab=VDD}
 C {lab_pin.sym} 820 -70 0 1 {name=lMBLEED2As lab=LEG2}
 C {lab_pin.sym} 820 -100 0 1 {name=lMBLEED2Ab lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -100 0 0 {name=MBLEED2B l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -100 0 0 {name=MBLEED2B l=2.7u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 -130 0 1 {name=lMBLEED2Bt lab=VWLR}
 C {lab_pin.sym} 980 -100 0 0 {name=lMBLEED2Bg lab=VDD}
 C {lab_pin.sym} 1020 -70 0 1 {name=lMBLEED2Bs lab=LEG2}

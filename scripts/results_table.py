@@ -1,0 +1,74 @@
+#!/usr/bin/env python3
+"""Results table for the README from a sign-off run's values.csv."""
+
+import argparse
+import csv
+import sys
+import tomllib
+from collections import defaultdict
+from pathlib import Path
+
+CORNERS = ["tt", "ss_cold", "ff_hot", "sf_cold", "fs_hot"]
+
+
+def limits(path):
+    with open(path, "rb") as handle:
+        data = tomllib.load(handle)
+    rows = {}
+    for spec in data.get("spec", []):
+        bound = []
+        if "min" in spec:
+            bound.append(f"at least {spec['min']:g}")
+        if "max" in spec:
+            bound.append(f"at most {spec['max']:g}")
+        if spec.get("stretch"):
+            bound.append("stretch")
+        rows[spec["name"]] = "; ".join(bound) or "recorded"
+    return rows
+
+
+def read_values(path):
+    values = defaultdict(dict)
+    sources = defaultdict(set)
+    units = {}
+    with open(path, newline="") as handle:
+        for record in csv.DictReader(handle):
+            corner = record["where"].replace(",", " ").split()[0]
+            values[record["row"]][corner] = float(record["value"])
+            sources[record["row"]].add(record["netlist"])
+            units[record["row"]] = record["unit"]
+    return values, sources, units
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("values", type=Path, help="values.csv of a signoff run")
+    parser.add_argument("--limits", type=Path, nargs="+", required=True, help="TOML files with [[spec]] rows")
+    parser.add_argument("--run", required=True, help="words naming the run, printed under the table")
+    args = parser.parse_args(argv)
+
+    if not args.values.is_file():
+        print(f"results_table: {args.values} is missing", file=sys.stderr)
+        return 1
+    bounds = {}
+    for path in args.limits:
+        bounds.update(limits(path))
+    values, sources, units = read_values(args.values)
+    if not values:
+        print(f"results_table: {args.values} holds no figure", file=sys.stderr)
+        return 1
+
+    print("| Row | Limit | Unit | " + " | ".join(CORNERS) + " | Source |")
+    print("|---|---|---|" + "---|" * len(CORNERS) + "---|")
+    for name, limit in bounds.items():
+        measured = values.get(name, {})
+        cells = [f"{measured[corner]:.4g}" if corner in measured else "" for corner in CORNERS]
+        source = ", ".join(sorted(sources.get(name, []))) or "not measured"
+        print(f"| {name} | {limit} | {units.get(name, '')} | " + " | ".join(cells) + f" | {source} |")
+    print()
+    print(f"Figures from {args.run}.")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
