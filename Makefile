@@ -34,13 +34,19 @@ $(STIMULUS) &: benches/stimulus.py
 	$(PYTHON) benches/stimulus.py
 
 # every configuration, whole; only SIGNOFF PASS is signed off
-signoff: views
+signoff: views build/.python-deps
 	@set -e -o pipefail; for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config | tee build/signoff-$$(basename $$config .toml).log; \
 	done
 
-pytest:
+# Python packages that the project imports
+build/.python-deps: requirements.txt
+	@mkdir -p build
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	@touch $@
+
+pytest: build/.python-deps
 	$(PYTHON) -m pytest -q tests
 
 test: views pytest signoff

@@ -18,7 +18,7 @@
 + v(xdut.xarr.blb8) v(xdut.xarr.blb9) v(xdut.xarr.blb10) v(xdut.xarr.blb11) v(xdut.xarr.blb12) v(xdut.xarr.blb13) v(xdut.xarr.blb14) v(xdut.xarr.blb15)
 
 .control
-tran 0.1n 80n 0 0.2n
+tran 0.1n 80n 0 0.1n
 
 meas tran supply find v(vdd) at=1n
 let half = supply / 2

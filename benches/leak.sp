@@ -15,7 +15,7 @@
 .control
 * The operating point holds the cells at their .ic, so the run starts from the
 * settled sleep state with VDDP at its own leakage level.
-tran 0.1n 100n 0 0.2n
+tran 0.1n 100n 0 0.1n
 
 let i_macro = (v(vdd) - v(vdd_macro)) / 0.01
 meas tran i_avg avg i_macro from=50n to=100n

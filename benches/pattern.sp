@@ -13,7 +13,7 @@
 .save v(vdd) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(ready)
 
 .control
-tran 0.1n 680n 0 0.2n
+tran 0.1n 680n 0 0.1n
 
 * reads: edges 19 to 49 in steps of 2 hold the checkerboard, edges 51 to 66 its inverse
 meas tran supply find v(vdd) at=1n
@@ -40,7 +40,7 @@ while address < 32
     end
     let qv = -1
     meas tran qv find v(q$&bit) at=$&t
-    if qv < 0
+    if qv < -0.5
       echo "pattern: no sample of q$&bit at $&t s"
       quit 1
     end

@@ -17,7 +17,7 @@
 + v(xdut.xarr.xcol12.q9) v(xdut.xarr.xcol13.q9) v(xdut.xarr.xcol14.q9) v(xdut.xarr.xcol15.q9)
 
 .control
-tran 0.1n 100n 0 0.2n
+tran 0.1n 100n 0 0.1n
 
 meas tran supply find v(vdd) at=1n
 let half = supply / 2

@@ -13,7 +13,7 @@
 .save v(vdd) v(vdd_macro) v(xdut.vddp)
 
 .control
-tran 0.1n 160n 0 0.2n
+tran 0.1n 160n 0 0.1n
 
 * five write and read pairs, edges 4 to 14
 meas tran supply find v(vdd) at=1n

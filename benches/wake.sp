@@ -18,7 +18,7 @@
 .control
 * The operating point holds VDDP at 0 V, so every periphery node starts at 0 V
 * as after a long sleep, while the cells and the always-on side are settled.
-tran 0.1n 180n 0 0.2n
+tran 0.1n 180n 0 0.1n
 
 meas tran supply find v(vdd) at=1n
 let half = supply / 2

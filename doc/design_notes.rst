@@ -55,9 +55,14 @@ every transient about three times slower (146 s against 50 s for the first
 4.8 ns of the access bench). The current is now read across a 10 mOhm resistor,
 which drops 10 uV at 1 mA.
 
-With the start fixed, Gear integration at the default tolerance and a maximum
-step of 0.2 ns ran the 80 ns access bench in 141 s, against 287 s with
-``reltol=1e-4`` and a 0.1 ns step, so the macro benches use the former.
+With the start fixed, Gear integration at the default tolerance ran the 80 ns
+access bench in 141 s with a maximum step of 0.2 ns, against 287 s with
+``reltol=1e-4`` and a 0.1 ns step. The 0.2 ns step was not robust: in the first
+whole sign-off run the time step still collapsed at a clock edge in the access
+bench at ss_cold (35.6 ns) and in the pattern bench at fs_hot (112.8 ns). The
+same access deck ran through with a 0.1 ns step (209 s), and with ``itl4=50``
+and the 0.2 ns step it stopped at the same 35.6 ns. The macro benches use Gear
+integration at the default tolerance with a 0.1 ns step.
 
 Comparison in a ``let``
 -----------------------
@@ -73,3 +78,29 @@ Parameter named after a function
 A bench parameter named ``ln`` broke the deck, because ``ln`` is a built-in
 function of ngspice expressions. Give parameters whole-word names that are not
 functions.
+
+Active power over its limit
+---------------------------
+
+The first power run at tt gave 0.4068 mW against the limit of 0.4 mW. A read
+let the low bitline fall to about 0.16 V, because the word line stayed up for
+about 0.35 ns after sense enable, and the rail bleed took 41 uA. The word line
+is now cut from the sense-enable latch node ahead of the SAE buffer, the two
+inverters at the end of the sense-enable chain were removed, and the rail's
+divider pMOS and bleed units were scaled by the same factor (0.7u to 0.52u
+wide, 2u to 2.7u long). Code 2 then steps 121.6 mV below VDD with 31.3 uA of
+bleed at tt (58.5 mV at code 0, 157.1 mV at code 3, from an operating point of
+the rail alone), and the power bench gives 0.3894 mW.
+
+Bitline split larger than planned
+---------------------------------
+
+The plan sized the sense-enable chain for about 200 mV of bitline split at the
+weakest corner. With the chain cut to the copy of the word line driver and the
+three gates that form and buffer SAE, the access bench still gives 594 mV at
+tt, 449 mV at ss_cold and 664 mV at ff_hot (``signoff sim`` of ``access``),
+because SAE fires about 0.32 ns after the word line crosses half the supply.
+The low bitline stays above 0.6 V at every corner run (638, 668 and 672 mV),
+so the access device stays in saturation as the plan requires. A shorter split
+needs SAE started from the copy driver's input or a faster SAE buffer, and is
+left for the replica-bitline timer that the specification names as later work.

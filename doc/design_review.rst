@@ -23,8 +23,9 @@ stands in ``signoff/pending`` until it exists.
      - high
      - The write driver takes DIN and DINB, and DINB comes from the data
        register's inverted output.
-     - ``pattern`` at every corner. The single-cell write of both values at
-       ss_cold is pending.
+     - ``write`` at every corner, writing 0 and then 1 into one cell of a
+       column (``cell_write``, ``write_bitline``), and ``pattern`` at every
+       corner.
    * - R2
      - With one switch a trim leg, the TRIM1 leg kept bleeding through the
        always-on divider in power-down, about 25 uA at tt.

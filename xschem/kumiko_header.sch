@@ -6,7 +6,7 @@ S {}
 E {}
 T {Periphery header, four pMOS segments} -300 -300 0 0 0.4 0.4 {}
 T {4u trickle: limits inrush while VDDP ramps from 0 V} 40 -140 0 0 0.2 0.2 {}
-T {50u each: VDDP droop within 50 mV at the precharge after a write} 240 -140 0 0 0.2 0.2 {}
+T {50u each: sized for VDDP droop within 50 mV at the precharge after a write} 240 -140 0 0 0.2 0.2 {}
 T {Bulks on VDD, so an off segment has no forward junction} 240 -120 0 0 0.2 0.2 {}
 C {iopin.sym} -300 -240 0 1 {name=p1 lab=VDD}
 C {iopin.sym} -300 -220 0 1 {name=p2 lab=VDDP}

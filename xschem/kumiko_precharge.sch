@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {Bitline precharge and equaliser} -300 -300 0 0 0.4 0.4 {}
-T {0.8u: 16-cell bitline back within 20 mV in 1 ns at ss_cold} 40 -130 0 0 0.2 0.2 {}
+T {0.8u: sized to bring a 16-cell bitline within 20 mV in 1 ns at ss_cold} 40 -130 0 0 0.2 0.2 {}
 T {0.8u: same size, so the pull-ups stay matched} 240 -130 0 0 0.2 0.2 {}
 T {0.8u: shorts what is left of the split after a read} 40 20 0 0 0.2 0.2 {}
 C {iopin.sym} -300 -240 0 1 {name=p1 lab=BL}

@@ -5,10 +5,10 @@ V {}
 S {}
 E {}
 T {Latch sense amplifier behind pMOS isolation} -300 -450 0 0 0.4 0.4 {}
-T {2u nMOS pair: offset sigma about 11 mV, inside 15 mV} 50 -20 0 0 0.2 0.2 {}
+T {2u nMOS pair: offset sigma about 11 mV from the kit A_VT, inside 15 mV} 50 -20 0 0 0.2 0.2 {}
 T {1u pMOS: acts only after the nMOS pair has split} 50 -170 0 0 0.2 0.2 {}
 T {1u isolation: OUT tracks BL before SAE, cut off at SAE} 50 -320 0 0 0.2 0.2 {}
-T {2u tail: resolves 100 mV in 200 ps at ss_cold} 150 130 0 0 0.2 0.2 {}
+T {2u tail: sized to resolve 100 mV in 200 ps at ss_cold} 150 130 0 0 0.2 0.2 {}
 C {iopin.sym} -300 -400 0 1 {name=p1 lab=BL}
 C {iopin.sym} -300 -380 0 1 {name=p2 lab=BLB}
 C {iopin.sym} -300 -360 0 1 {name=p3 lab=SAE}

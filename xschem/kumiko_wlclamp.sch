@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {Word line clamp} -300 -300 0 0 0.4 0.4 {}
-T {0.5u: WL below 30 mV in power-down at ff_hot, small load in a read} 40 -130 0 0 0.2 0.2 {}
+T {0.5u: sized to hold WL below 30 mV in power-down at ff_hot, small load in a read} 40 -130 0 0 0.2 0.2 {}
 C {iopin.sym} -300 -240 0 1 {name=p1 lab=WL}
 C {iopin.sym} -300 -220 0 1 {name=p2 lab=CLAMP}
 C {iopin.sym} -300 -200 0 1 {name=p3 lab=VSS}

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {Word line driver} -300 -300 0 0 0.4 0.4 {}
-T {2u: WL rise within 150 ps into 30 fF at ss_cold} 40 -130 0 0 0.2 0.2 {}
+T {2u: sized for a 150 ps rise into 30 fF at ss_cold} 40 -130 0 0 0.2 0.2 {}
 T {Bulk on VDD, since the source moves between VWLR and VDD} 40 -110 0 0 0.2 0.2 {}
 T {1u: holds WL low against bitline coupling, small load on the decoder} 40 20 0 0 0.2 0.2 {}
 C {iopin.sym} -300 -240 0 1 {name=p1 lab=WLB}

@@ -9,7 +9,7 @@ T {0.52u always on: about 3.6k, 120 mV below VDD at 4 bleed units} 40 -160 0 0 0
 T {0.15/2.7 units: about 8 uA each in saturation, so the step follows the unit count} 240 -160 0 0 0.2 0.2 {}
 T {1u switches: a few mV of the leg drop} 340 90 0 0 0.2 0.2 {}
 T {RAIL_EN in series with every leg, so power-down stops all bleed at any code} 640 260 0 0 0.2 0.2 {}
-T {2 pF: 16 mV droop when a 30 fF word line rises, 7 ns settling with 3.6k} 1240 -160 0 0 0.2 0.2 {}
+T {2 pF: about 16 mV droop when a 30 fF word line rises, 7 ns settling with 3.6k} 1240 -160 0 0 0.2 0.2 {}
 T {6u selects: small drop in series with the 2u driver during a word line rise} 40 340 0 0 0.2 0.2 {}
 T {Select NANDs on VDD: WLS_EN low turns both selects off in power-down} 640 760 0 0 0.2 0.2 {}
 C {iopin.sym} -300 -340 0 1 {name=p1 lab=VDD}

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {Write driver, two nMOS stacks} -300 -300 0 0 0.4 0.4 {}
-T {1.5u stacks: bitline below 100 mV 0.5 ns after WDE at ss_cold} 40 -190 0 0 0.2 0.2 {}
+T {1.5u stacks: sized for a bitline below 100 mV 0.5 ns after WDE at ss_cold} 40 -190 0 0 0.2 0.2 {}
 T {DINB over WDE pulls BL low to write a 0} 40 -170 0 0 0.2 0.2 {}
 T {DIN over WDE pulls BLB low to write a 1} 240 -170 0 0 0.2 0.2 {}
 C {iopin.sym} -300 -240 0 1 {name=p1 lab=BL}
