@@ -90,17 +90,33 @@ inverters at the end of the sense-enable chain were removed, and the rail's
 divider pMOS and bleed units were scaled by the same factor (0.7u to 0.52u
 wide, 2u to 2.7u long). Code 2 then steps 121.6 mV below VDD with 31.3 uA of
 bleed at tt (58.5 mV at code 0, 157.1 mV at code 3, from an operating point of
-the rail alone), and the power bench gives 0.3894 mW.
+the rail alone), and the power bench gives 0.3894 mW (0.3901 mW in the CI run
+of commit 907b50c).
 
 Bitline split larger than planned
 ---------------------------------
 
 The plan sized the sense-enable chain for about 200 mV of bitline split at the
 weakest corner. With the chain cut to the copy of the word line driver and the
-three gates that form and buffer SAE, the access bench still gives 594 mV at
-tt, 449 mV at ss_cold and 664 mV at ff_hot (``signoff sim`` of ``access``),
-because SAE fires about 0.32 ns after the word line crosses half the supply.
-The low bitline stays above 0.6 V at every corner run (638, 668 and 672 mV),
-so the access device stays in saturation as the plan requires. A shorter split
-needs SAE started from the copy driver's input or a faster SAE buffer, and is
-left for the replica-bitline timer that the specification names as later work.
+three gates that form and buffer SAE, the CI run of commit 907b50c still gives
+590.7 mV at tt, 448.6 mV at ss_cold, 441.2 mV at sf_cold, 553.5 mV at fs_hot
+and 662.3 mV at ff_hot, because SAE fires about 0.32 ns after the word line
+crosses half the supply (read from a saved run of the access bench at tt). The
+low bitline at SAE is 641, 668, 679 and 674 mV at tt, ss_cold, sf_cold and
+ff_hot, but 552 mV at fs_hot, where the fast nMOS cell discharges the bitline
+while the slow pMOS stretch the chain. That misses the plan's 0.6 V, below
+which the access device leaves saturation, and stays open. It bears on the
+model's constant-current assumption, not on a row that is judged now. A shorter
+split needs SAE started from the copy driver's input or a faster SAE buffer, or
+the replica-bitline timer that the specification names as later work.
+
+Rail start-up margin at ss_cold
+-------------------------------
+
+Scaling the bleed down for active power raised the rail's output resistance to
+about 3.6 kOhm and its settling constant to about 7 ns. In the CI run of commit
+907b50c the rail is 9.827 mV from its settled level at the edge that launches
+the first read at ss_cold, against the limit of 10 mV (0.439 mV at tt,
+5.394 mV at fs_hot). It is the smallest margin of the macro. Any further cut of
+the bleed must be paid for in start-up, for example by starting the bleed one
+edge earlier.

@@ -48,7 +48,8 @@ stands in ``signoff/pending`` until it exists.
      - WLS_EN turns the rail select on only at E3, after VDDP has been up for
        20 ns with the periphery in reset.
      - ``wake`` from VDDP and every periphery node at 0 V, printing the
-       highest word line before E3 (``wl_wake_max_mv``).
+       highest word line before E3 (``wl_wake_max_mv``, 11.6 mV at worst, at
+       sf_cold).
    * - R5
      - Word line to SAE of a whole clock phase takes the low bitline far out
        of saturation, and a model built only from block runs compares I t/C
@@ -58,7 +59,9 @@ stands in ``signoff/pending`` until it exists.
        corner. The model integrates C dV/dt = I_cell(V_BL) and simulates its
        own transistor read.
      - ``access`` at every corner printing ``dv_se_mv`` and ``vbl_low_mv``.
-       The model and its planted fault are pending.
+       The split is 441 to 662 mV rather than about 200 mV, and the low
+       bitline is 552 mV at fs_hot, under 0.6 V (the design notes). The model
+       and its planted fault are pending.
    * - R6
      - The pattern bench could run past the 30 minutes that a run is allowed
        and fail with no fault in the circuit.
@@ -66,7 +69,8 @@ stands in ``signoff/pending`` until it exists.
      - The pattern bench is timed at ss_cold, its ``minutes`` is set at twice
        that time, it uses KLU and saves only Q. Circuit faults aim at short
        benches.
-     - ``signoff sim`` of ``pattern`` at ss_cold, and the whole CI run whose
+     - ``signoff sim`` of ``pattern`` at ss_cold (1480 s on a loaded machine,
+       so ``minutes = 50``) and at fs_hot (1479 s), and the whole CI run whose
        time the README records.
    * - R7
      - A rail error taken when the first read raises its word line includes

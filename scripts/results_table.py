@@ -21,9 +21,11 @@ def limits(path):
             bound.append(f"at least {spec['min']:g}")
         if "max" in spec:
             bound.append(f"at most {spec['max']:g}")
-        if spec.get("stretch"):
+        if not bound:
+            bound.append("enters a goal" if spec.get("statistic") == "sigma" else "recorded")
+        if spec.get("stretch") and spec.get("statistic") != "sigma":
             bound.append("stretch")
-        rows[spec["name"]] = "; ".join(bound) or "recorded"
+        rows[spec["name"]] = ", ".join(bound)
     return rows
 
 

@@ -27,7 +27,84 @@ edges. It runs from one supply of 1.08 to 1.32 V over -20 to 85 C.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the whole sign-off run of CI (`.ci/run` in a clean
+clone of commit 907b50c, 27 minutes on 8 cores), on the schematic netlists with
+estimated wire loads. No block is drawn yet, so no figure comes from an
+extracted layout, and the read-failure model is not built yet, so none comes
+from the model. The table is written by
+`scripts/results_table.py` from that run's `build/signoff/kumiko/spec/values.csv`.
+A mean or sigma row is over 50 fixed-seed mismatch samples at its corner, and
+the mean minus 4 sigma goals below the table take the worst corner.
+
+| Row | Limit | Unit | tt | ss_cold | ff_hot | sf_cold | fs_hot | Source |
+|---|---|---|---|---|---|---|---|---|
+| snm_mean_tt | at least 50 | mV | 293.9 |  |  |  |  | schematic |
+| snm_sigma_tt | enters a goal | mV | 14.17 |  |  |  |  | schematic |
+| snm_mean_ss_cold | at least 50 | mV |  | 306.5 |  |  |  | schematic |
+| snm_sigma_ss_cold | enters a goal | mV |  | 14.79 |  |  |  | schematic |
+| snm_mean_ff_hot | at least 50 | mV |  |  | 257.3 |  |  | schematic |
+| snm_sigma_ff_hot | enters a goal | mV |  |  | 13.72 |  |  | schematic |
+| snm_mean_sf_cold | at least 50 | mV |  |  |  | 302.7 |  | schematic |
+| snm_sigma_sf_cold | enters a goal | mV |  |  |  | 14.64 |  | schematic |
+| snm_mean_fs_hot | at least 50 | mV |  |  |  |  | 234.9 | schematic |
+| snm_sigma_fs_hot | enters a goal | mV |  |  |  |  | 14.03 | schematic |
+| wm_mean_tt | at least 150 | mV | 377.4 |  |  |  |  | schematic |
+| wm_sigma_tt | enters a goal | mV | 19.44 |  |  |  |  | schematic |
+| wm_mean_ss_cold | at least 150 | mV |  | 286 |  |  |  | schematic |
+| wm_sigma_ss_cold | enters a goal | mV |  | 19.51 |  |  |  | schematic |
+| wm_mean_ff_hot | at least 150 | mV |  |  | 464.9 |  |  | schematic |
+| wm_sigma_ff_hot | enters a goal | mV |  |  | 20.38 |  |  | schematic |
+| wm_mean_sf_cold | at least 150 | mV |  |  |  | 255.6 |  | schematic |
+| wm_sigma_sf_cold | enters a goal | mV |  |  |  | 19.86 |  | schematic |
+| wm_mean_fs_hot | at least 150 | mV |  |  |  |  | 384.3 | schematic |
+| wm_sigma_fs_hot | enters a goal | mV |  |  |  |  | 19.08 | schematic |
+| snm_1v0_mean_tt | recorded, stretch | mV | 261.7 |  |  |  |  | schematic |
+| snm_1v0_sigma_tt | enters a goal | mV | 14.46 |  |  |  |  | schematic |
+| snm_1v0_mean_ss_cold | recorded, stretch | mV |  | 288.3 |  |  |  | schematic |
+| snm_1v0_sigma_ss_cold | enters a goal | mV |  | 15 |  |  |  | schematic |
+| snm_1v0_mean_ff_hot | recorded, stretch | mV |  |  | 221.1 |  |  | schematic |
+| snm_1v0_sigma_ff_hot | enters a goal | mV |  |  | 13.86 |  |  | schematic |
+| snm_1v0_mean_sf_cold | recorded, stretch | mV |  |  |  | 286.9 |  | schematic |
+| snm_1v0_sigma_sf_cold | enters a goal | mV |  |  |  | 14.76 |  | schematic |
+| snm_1v0_mean_fs_hot | recorded, stretch | mV |  |  |  |  | 224.2 | schematic |
+| snm_1v0_sigma_fs_hot | enters a goal | mV |  |  |  |  | 14.09 | schematic |
+| pattern_tt | at most 0 |  | 0 |  |  |  |  | schematic |
+| pattern | at most 0 |  | 0 | 0 | 0 | 0 | 0 | schematic |
+| read_access | at most 4 | ns | 2.19 | 3.587 | 1.565 | 2.707 | 2.844 | schematic |
+| bitline_dv | at least 100 | mV | 590.7 | 448.6 | 662.3 | 441.2 | 553.5 | schematic |
+| wake_up | at most 50 | ns | 41.71 | 43.21 | 41.07 | 42.27 | 42.42 | schematic |
+| wl_rail_startup | at most 10 | mV | 0.439 | 9.827 | 1.73 | 0.0362 | 5.394 | schematic |
+| pd_leakage | at most 4 | uA |  |  | 3.427 |  |  | schematic |
+| active_power | at most 0.4 | mW | 0.3901 |  |  |  |  | schematic |
+| model_agreement | at most 10 |  |  |  |  |  |  | not measured |
+| vmin_model | at most 1, stretch |  |  |  |  |  |  | not measured |
+| seq_bench | at most 0 |  |  |  |  |  |  | not measured |
+| seq_reset | at most 0 |  |  |  |  |  |  | not measured |
+| seq_route | at most 0 |  |  |  |  |  |  | not measured |
+| seq_setup_slow | at least 0 |  |  |  |  |  |  | not measured |
+| seq_hold_slow | at least 0 |  |  |  |  |  |  | not measured |
+| seq_setup_fast | at least 0 |  |  |  |  |  |  | not measured |
+| seq_hold_fast | at least 0 |  |  |  |  |  |  | not measured |
+| pd_entry_write | at most 0 |  | 0 | 0 | 0 | 0 | 0 | schematic |
+| cell_write | at most 0 |  | 0 | 0 | 0 | 0 | 0 | schematic |
+| write_bitline | at most 100 | mV | 11.73 | 0.7628 | 12.28 | 5.82 | 6.003 | schematic |
+
+Figures from the CI run of commit 907b50c.
+
+| Goal | Limit | Worst corner value |
+|---|---|---|
+| read_snm_m4s_mv, read SNM mean minus 4 sigma at 1.08 to 1.32 V | at least 50 mV | 178.78 mV |
+| write_margin_m4s_mv, write margin mean minus 4 sigma | at least 150 mV | 176.23 mV |
+| read_snm_1v0_m4s_mv, the stretch goal at 1.0 V | recorded | 165.62 mV |
+
+The tightest margins of that run are the rail start-up at ss_cold (9.827 mV
+against 10 mV) and the access time at ss_cold (3.587 ns against 4.0 ns). The
+rows `pd_entry_write`, `cell_write` and `write_bitline` are the project's own,
+in `signoff/kumiko.toml`.
+
+The rows `model_agreement` and `vmin_model` wait for the model, and the
+sequencer's logic rows wait for its Icarus benches and flow. They stand, with
+every other part not built yet, in `signoff/pending`, which CI prints.
 
 ## Pins
 
@@ -86,7 +163,8 @@ make        # netlist every view, then run the sign-off
 make test   # the same views, pytest, then signoff run on each configuration
 ```
 
-`make test` is what CI runs through `.ci/run`. The last line of each sign-off
+`make test` is what CI runs through `.ci/run`, which first installs what it
+uses. On 8 cores the whole CI run took 27 minutes, inside the aim of 30. The last line of each sign-off
 log is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed stands in `signoff/pending` with its reason.
 
@@ -97,7 +175,7 @@ everything that failed stands in `signoff/pending` with its reason.
 | `xschem/` | Leaf cells with their symbols |
 | `spice/` | Hand-written levels and stdcell netlists, with the script that types out the regular ones |
 | `rtl/` | The sequencer in SystemVerilog and its synthesis rules |
-| `scripts/` | Synthesis script and the converter of the gate netlist to SPICE |
+| `scripts/` | Synthesis script, the converter of the gate netlist to SPICE, and the writer of the results table |
 | `benches/` | ngspice decks, with the script that writes their stimulus |
 | `kumiko/` | Python measurement code (the SNM square) |
 | `tests/` | pytest, with its cases |
