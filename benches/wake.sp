@@ -27,7 +27,7 @@ let half = supply / 2
 meas tran t_release when v(pd)=half fall=1
 meas tran t_e3 when v(clk)=half rise=6
 meas tran t_e4 when v(clk)=half rise=7
-meas tran t_e14 when v(clk)=half rise=17
+meas tran t_later when v(clk)=half rise=17
 
 * word 9 holds 0x5A3C; each bit is valid once it last crosses after E4, or at E4
 let t_valid = t_e4
@@ -55,7 +55,7 @@ print t_wake_ns
 
 * rail at the edge that launches the first read, against the read ten cycles later
 meas tran v_first find v(xdut.vwlr) at=$&t_e4
-meas tran v_settled find v(xdut.vwlr) at=$&t_e14
+meas tran v_settled find v(xdut.vwlr) at=$&t_later
 let rail_error_mv = abs(v_first - v_settled) * 1000
 print rail_error_mv
 

@@ -126,10 +126,11 @@ The top subcircuit is `kumiko_sram` in `spice/kumiko_sram.spice`, with its
 ports in the order CLK CS WE A3..A0 D15..D0 Q15..Q0 PD RST_N READY TRIM1 TRIM0
 VDD VSS.
 
-A PD change while CLK is low is safe, because the sequencer's clock gate takes
-its hold term through a latch that is closed while CLK is low. It costs one
-cycle of wake-up, so the wake-up time below assumes that PD changes while CLK
-is high.
+A PD change while CLK is low is meant to be safe, because the sequencer's
+clock gate takes its hold term through a latch that is closed while CLK is
+low, and to cost one cycle of wake-up. The sequencer's Icarus bench that will
+check this is not built yet, and the wake-up time above is for PD released
+while CLK is high.
 
 ## Operation
 
