@@ -49,7 +49,7 @@ stands in ``signoff/pending`` until it exists.
        20 ns with the periphery in reset.
      - ``wake`` from VDDP and every periphery node at 0 V, printing the
        highest word line before E3 (``wl_wake_max_mv``, 11.6 mV at worst, at
-       sf_cold).
+       sf_cold, in the CI run of commit 907b50c).
    * - R5
      - Word line to SAE of a whole clock phase takes the low bitline far out
        of saturation, and a model built only from block runs compares I t/C
@@ -59,8 +59,9 @@ stands in ``signoff/pending`` until it exists.
        corner. The model integrates C dV/dt = I_cell(V_BL) and simulates its
        own transistor read.
      - ``access`` at every corner printing ``dv_se_mv`` and ``vbl_low_mv``.
-       The split is 441 to 662 mV rather than about 200 mV, and the low
-       bitline is 552 mV at fs_hot, under 0.6 V (the design notes). The model
+       In the CI run of commit 907b50c the split is 441 to 662 mV rather than
+       about 200 mV, and the low bitline is 552 mV at fs_hot, under 0.6 V
+       (the design notes). The model
        and its planted fault are pending.
    * - R6
      - The pattern bench could run past the 30 minutes that a run is allowed
