@@ -15,8 +15,8 @@ rblb blb blb_source 10
 vbl bl_source 0 pwl(0 {vdd} 1n {vdd} 101n 0)
 rbl bl bl_source 10
 
-* The cell starts with Q high. A DC sweep took the other state at its first
-* point in some mismatch samples, so the ramp is a transient from this .ic.
+* Start from Q high. The ramp is a transient from this .ic rather than a DC
+* sweep from a nodeset, so its first point can't settle in the other state.
 .ic v(q)={vdd} v(qb)=0
 
 .control

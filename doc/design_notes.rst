@@ -72,6 +72,18 @@ Comparison in a ``let``
 of ``qv``. A read check built this way flagged correct bits as wrong. Use
 ``gt`` in a ``let``. Inside an ``if`` the ``>`` compares.
 
+Write-margin bench stopped at its start check
+---------------------------------------------
+
+In the first whole sign-off run the write-margin bench gave no value in 50 of
+50 samples at ff_hot, 37 at fs_hot and 16 at tt. Its check that the cell
+starts with Q high wanted QB below a tenth of the supply, but with the word
+line on the full supply and BLB at VDD the access device lifts QB to 148 to
+177 mV at ff_hot, so the check failed a cell that held its state. The check now
+wants QB below 0.4 of the supply, and the sweep is a slow transient ramp of BL
+from a state set by ``.ic`` instead of a DC sweep from a nodeset. A ``signoff
+sim`` of ``wm`` then gave figures in every sample at ff_hot, fs_hot and tt.
+
 Parameter named after a function
 --------------------------------
 
