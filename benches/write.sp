@@ -11,11 +11,15 @@ vdd vdd 0 {vdd}
 xdriver wlb wl0 vdd vdd 0 kumiko_wldrv
 cwl wl0 0 12f
 
-* controls through kit buffers from sources with 100 ps edges
-vwlb wlb_src 0 pwl(0 {vdd} 2n {vdd} 2.1n 0 4n 0 4.1n {vdd} 8n {vdd} 8.1n 0 10n 0 10.1n {vdd})
-vpchb pchb_src 0 pwl(0 0 1.9n 0 2n {vdd} 4.2n {vdd} 4.3n 0 7.9n 0 8n {vdd} 10.2n {vdd} 10.3n 0)
-vwde wde_src 0 pwl(0 0 2.2n 0 2.3n {vdd} 4n {vdd} 4.1n 0 8.2n 0 8.3n {vdd} 10n {vdd} 10.1n 0)
-vdin din_src 0 pwl(0 0 6n 0 6.1n {vdd})
+* controls through kit buffers from 200 ohm sources with 100 ps edges
+vwlb wlb_gen 0 pwl(0 {vdd} 2n {vdd} 2.1n 0 4n 0 4.1n {vdd} 8n {vdd} 8.1n 0 10n 0 10.1n {vdd})
+vpchb pchb_gen 0 pwl(0 0 1.9n 0 2n {vdd} 4.2n {vdd} 4.3n 0 7.9n 0 8n {vdd} 10.2n {vdd} 10.3n 0)
+vwde wde_gen 0 pwl(0 0 2.2n 0 2.3n {vdd} 4n {vdd} 4.1n 0 8.2n 0 8.3n {vdd} 10n {vdd} 10.1n 0)
+vdin din_gen 0 pwl(0 0 6n 0 6.1n {vdd})
+rwlb wlb_gen wlb_src 200
+rpchb pchb_gen pchb_src 200
+rwde wde_gen wde_src 200
+rdin din_gen din_src 200
 xbwlb wlb wlb_src vdd 0 sg13g2_buf_2
 xbpchb pchb pchb_src vdd 0 sg13g2_buf_4
 xbwde wde wde_src vdd 0 sg13g2_buf_4

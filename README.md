@@ -100,7 +100,10 @@ Figures from the CI run of commit 907b50c.
 The tightest margins of that run are the rail start-up at ss_cold (9.827 mV
 against 10 mV) and the access time at ss_cold (3.587 ns against 4.0 ns). The
 rows `pd_entry_write`, `cell_write` and `write_bitline` are the project's own,
-in `signoff/kumiko.toml`.
+in `signoff/kumiko.toml`. After that run the write bench's controls gained
+200 ohm sources in front of their buffers, and `signoff sim` of `write` then
+gave `cell_write` 0 and `write_bitline` 0.766 to 12.30 mV over the five
+corners.
 
 The rows `model_agreement` and `vmin_model` wait for the model, and the
 sequencer's logic rows wait for its Icarus benches and flow. They stand, with
