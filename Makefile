@@ -7,18 +7,20 @@ XSCHEM := PDK=ihp-sg13g2 XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/xschem xschem -q -x 
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 GENERATED := spice/kumiko_column.spice spice/kumiko_array.spice spice/kumiko_decoder.spice
-STIMULUS := $(addprefix benches/stim/,harness.inc pattern.inc access.inc power.inc pdentry.inc wake.inc leak.inc)
+STIMULUS := $(addprefix benches/stim/,harness.inc pattern.inc access.inc power.inc pdentry.inc wake.inc leak.inc column.inc)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all views netlists signoff test pytest clean
 all: views signoff
 
-views: netlists build/spice/kumiko_seq.spice $(GENERATED) $(STIMULUS)
+views: netlists build/spice/kumiko_seq.spice $(GENERATED) $(STIMULUS) layout
 
 netlists: $(NETLISTS)
 
 include rtl/seq.mk
+include layout/layout.mk
+include crossings/crossings.mk
 
 # netlist a leaf cell; its symbol sets the port order
 build/xschem/%.spice: xschem/%.sch xschem/%.sym
