@@ -1,28 +1,55 @@
 * kumiko-sram single-cell write bench
 .include spice/kumiko_column.spice
+.include spice/kumiko_sedelay.spice
 
 * column with the array's estimated bitline wire, cell 0 under test
-xcol 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 wl0 pchb 0 wde din dinb out outb bl blb vdd vdd 0 kumiko_column
+xcol 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 wl0 pchb sae wde din dinb out outb bl blb vdd vdd 0 kumiko_column
 cbl bl 0 6f
 cblb blb 0 6f
 vdd vdd 0 {vdd}
 
-* word line from one driver on the full supply, as in a write
+* decoder gate and row driver on the full supply, as in a write
+xtie hi vdd 0 sg13g2_tiehi
+xgate wlb hi hi wlen wlcut_n vdd 0 sg13g2_nand4_1
 xdriver wlb wl0 vdd vdd 0 kumiko_wldrv
 cwl wl0 0 12f
 
-* controls through kit buffers from 200 ohm sources with 100 ps edges
-vwlb wlb_gen 0 pwl(0 {vdd} 2n {vdd} 2.1n 0 4n 0 4.1n {vdd} 8n {vdd} 8.1n 0 10n 0 10.1n {vdd})
-vpchb pchb_gen 0 pwl(0 0 1.9n 0 2n {vdd} 4.2n {vdd} 4.3n 0 7.9n 0 8n {vdd} 10.2n {vdd} 10.3n 0)
-vwde wde_gen 0 pwl(0 0 2.2n 0 2.3n {vdd} 4n {vdd} 4.1n 0 8.2n 0 8.3n {vdd} 10n {vdd} 10.1n 0)
-vdin din_gen 0 pwl(0 0 6n 0 6.1n {vdd})
-rwlb wlb_gen wlb_src 200
-rpchb pchb_gen pchb_src 200
-rwde wde_gen wde_src 200
+* the row's cells in the other 15 columns, bitlines precharged
+xrow1 vdd vdd wl0 rq1 rqb1 vdd 0 kumiko_bitcell
+xrow2 vdd vdd wl0 rq2 rqb2 vdd 0 kumiko_bitcell
+xrow3 vdd vdd wl0 rq3 rqb3 vdd 0 kumiko_bitcell
+xrow4 vdd vdd wl0 rq4 rqb4 vdd 0 kumiko_bitcell
+xrow5 vdd vdd wl0 rq5 rqb5 vdd 0 kumiko_bitcell
+xrow6 vdd vdd wl0 rq6 rqb6 vdd 0 kumiko_bitcell
+xrow7 vdd vdd wl0 rq7 rqb7 vdd 0 kumiko_bitcell
+xrow8 vdd vdd wl0 rq8 rqb8 vdd 0 kumiko_bitcell
+xrow9 vdd vdd wl0 rq9 rqb9 vdd 0 kumiko_bitcell
+xrow10 vdd vdd wl0 rq10 rqb10 vdd 0 kumiko_bitcell
+xrow11 vdd vdd wl0 rq11 rqb11 vdd 0 kumiko_bitcell
+xrow12 vdd vdd wl0 rq12 rqb12 vdd 0 kumiko_bitcell
+xrow13 vdd vdd wl0 rq13 rqb13 vdd 0 kumiko_bitcell
+xrow14 vdd vdd wl0 rq14 rqb14 vdd 0 kumiko_bitcell
+xrow15 vdd vdd wl0 rq15 rqb15 vdd 0 kumiko_bitcell
+
+* Write phase and its gates as the control has them, from a clock through
+* 200 ohm: two writes, 0 then 1, each ended in the control's own order.
+vclk clk_src 0 pulse(0 {vdd} 1n 0.1n 0.1n 2.9n 6n)
+rclk clk_src clk_r 200
+cclk clk_r 0 20f
+xbclk clk clk_r vdd 0 sg13g2_buf_1
+xph ph clk hi vdd 0 sg13g2_and2_2
+xrd rd clk 0 hi vdd 0 sg13g2_and3_1
+xwlen wlen ph vdd 0 sg13g2_buf_4
+xsed wlen rd del sae wlcut_n vdd vdd vdd 0 kumiko_sedelay
+xwdeh wde_hold ph del vdd 0 sg13g2_or2_1
+xwde wde0 wde_hold hi vdd 0 sg13g2_and2_1
+xwdebuf wde wde0 vdd 0 sg13g2_buf_4
+xpchh pch_hold ph wde vdd 0 sg13g2_or2_1
+xpch pchb pch_hold vdd 0 sg13g2_buf_4
+
+* data through 200 ohm, as from the data register
+vdin din_gen 0 pwl(0 0 5.5n 0 5.6n {vdd})
 rdin din_gen din_src 200
-xbwlb wlb wlb_src vdd 0 sg13g2_buf_2
-xbpchb pchb pchb_src vdd 0 sg13g2_buf_4
-xbwde wde wde_src vdd 0 sg13g2_buf_4
 xbdin din din_src vdd 0 sg13g2_buf_1
 xbdinb dinb din vdd 0 sg13g2_inv_1
 
@@ -45,12 +72,33 @@ xbdinb dinb din vdd 0 sg13g2_inv_1
 .ic v(xcol.q14)=0 v(xcol.qb14)={vdd}
 .ic v(xcol.q15)=0 v(xcol.qb15)={vdd}
 
+.ic v(rq1)=0 v(rqb1)={vdd}
+.ic v(rq2)=0 v(rqb2)={vdd}
+.ic v(rq3)=0 v(rqb3)={vdd}
+.ic v(rq4)=0 v(rqb4)={vdd}
+.ic v(rq5)=0 v(rqb5)={vdd}
+.ic v(rq6)=0 v(rqb6)={vdd}
+.ic v(rq7)=0 v(rqb7)={vdd}
+.ic v(rq8)=0 v(rqb8)={vdd}
+.ic v(rq9)=0 v(rqb9)={vdd}
+.ic v(rq10)=0 v(rqb10)={vdd}
+.ic v(rq11)=0 v(rqb11)={vdd}
+.ic v(rq12)=0 v(rqb12)={vdd}
+.ic v(rq13)=0 v(rqb13)={vdd}
+.ic v(rq14)=0 v(rqb14)={vdd}
+.ic v(rq15)=0 v(rqb15)={vdd}
+
 .options klu method=gear
 .control
 tran 10p 12n
 
-meas tran supply find v(vdd) at=1n
+meas tran supply find v(vdd) at=0.5n
 let half = supply / 2
+
+* seed every figure with a value that fails its row
+let bl_low_mv = 1e6
+let wl_to_precharge_ps = -1e6
+let wl_overshoot_mv = 1e6
 
 * bitline of the zero side 0.5 ns after WDE
 meas tran t_wde0 when v(wde)=half rise=1
@@ -65,9 +113,41 @@ if blb_one > bl_zero
 end
 print bl_low_mv
 
+* end of each write: word line off, then WDE off, then precharge on
+meas tran t_wl_off0 when v(wl0)=half fall=1
+meas tran t_wl_off1 when v(wl0)=half fall=2
+meas tran t_wde_off0 when v(wde)=half fall=1
+meas tran t_wde_off1 when v(wde)=half fall=2
+meas tran t_pch_on0 when v(pchb)=half fall=1
+meas tran t_pch_on1 when v(pchb)=half fall=2
+let wl_to_precharge_ps = (t_pch_on0 - t_wl_off0) * 1e12
+if (t_pch_on1 - t_wl_off1) * 1e12 < wl_to_precharge_ps
+  let wl_to_precharge_ps = (t_pch_on1 - t_wl_off1) * 1e12
+end
+let wl_to_wde_ps = (t_wde_off0 - t_wl_off0) * 1e12
+if (t_wde_off1 - t_wl_off1) * 1e12 < wl_to_wde_ps
+  let wl_to_wde_ps = (t_wde_off1 - t_wl_off1) * 1e12
+end
+print wl_to_precharge_ps
+print wl_to_wde_ps
+
+* Word line peak over the supply while the write driver holds the bitline, up
+* to the falling clock. The driver's own input kicks the word line by 20 to
+* 35 mV for a few tens of ps as it turns off, and that edge is left out.
+meas tran t_clk_fall0 when v(clk)=half fall=1
+meas tran t_clk_fall1 when v(clk)=half fall=2
+meas tran wl_peak0 max v(wl0) from=$&t_wde0 to=$&t_clk_fall0
+meas tran wl_peak1 max v(wl0) from=$&t_wde1 to=$&t_clk_fall1
+let wl_peak = wl_peak0
+if wl_peak1 > wl_peak
+  let wl_peak = wl_peak1
+end
+let wl_overshoot_mv = (wl_peak - supply) * 1000
+print wl_overshoot_mv
+
 * cell after each write
-meas tran q_after0 find v(xcol.q0) at=7n
-meas tran q_after1 find v(xcol.q0) at=12n
+meas tran q_after0 find v(xcol.q0) at=5.5n
+meas tran q_after1 find v(xcol.q0) at=11.5n
 let errors = 0
 if q_after0 > half
   let errors = errors + 1

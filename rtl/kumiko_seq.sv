@@ -54,12 +54,13 @@ module kumiko_seq (
     else
       state <= next;
 
-  // Hold the clock high while asleep with PD high. The latch is transparent only while
-  // CLK is high, where the OR output is high anyway, so the gate opens and closes
-  // without a runt pulse. PD falling in the low phase reopens it at the next rising
-  // edge, and the edge after that is the first one the flops see.
+  // Hold the clock high wherever the next edge can't change the state: asleep with
+  // PD high, and active with PD low. The latch is transparent only while CLK is
+  // high, where the OR output is high anyway, so the gate opens and closes without
+  // a runt pulse. PD moving in the low phase reopens it at the next rising edge,
+  // and the edge after that is the first one the flops see.
   logic hold, hold_latched;
-  assign hold = HDR_N[0] && PD;
+  assign hold = (HDR_N[0] && PD) || (READY && !PD);
 
   (* keep *) sg13g2_dlhq_1 hold_latch (.Q(hold_latched), .D(hold), .GATE(CLK));
   (* keep *) sg13g2_or2_1 clock_gate (.X(gated_clock), .A(CLK), .B(hold_latched));

@@ -54,25 +54,31 @@ def array():
         lines.append(f"CBLB{b} BLB{b} VSS {{wire*6f}}")
     for net in ("PCHB", "SAE", "WDE"):
         lines.append(f"C{net} {net} VSS {{wire*15f}}")
+
+    # data lines from the registers to the column foot, outside the slice, so never scaled
+    for b in range(BITS):
+        lines.append(f"CDIN{b} DIN{b} VSS 5f")
+        lines.append(f"CDINB{b} DINB{b} VSS 5f")
     lines.append(".ends kumiko_array")
     return "\n".join(lines) + "\n"
 
 
 def decoder():
-    lines = [HEADER.format(title="kumiko_decoder: two 2-to-4 predecoders and 16 final gates on WLEN")]
+    lines = [HEADER.format(title="kumiko_decoder: two 2-to-4 predecoders and 16 final gates on WLEN and WLCUT_N")]
     wlb = " ".join(f"WLB{w}" for w in reversed(range(WORDS)))
-    lines.append(f".subckt kumiko_decoder A3 A3_N A2 A2_N A1 A1_N A0 A0_N WLEN {wlb} VDDP VSS")
+    lines.append(f".subckt kumiko_decoder A3 A3_N A2 A2_N A1 A1_N A0 A0_N WLEN WLCUT_N {wlb} VDDP VSS")
 
-    # predecode, low pair and high pair; a NOR of the true or inverted bits selects each line
+    # predecode, low pair and high pair, each line with the estimated wire along the decoder
     for name, high, low in (("PL", "A1", "A0"), ("PH", "A3", "A2")):
         for code in range(4):
             first = high if code & 2 == 0 else f"{high}_N"
             second = low if code & 1 == 0 else f"{low}_N"
             lines.append(f"X{name}{code} {name}{code} {first} {second} VDDP VSS sg13g2_nor2_1")
+            lines.append(f"C{name}{code} {name}{code} VSS 8f")
 
-    # final gates, active low into the word line drivers
+    # final gates, active low into the word line drivers, opened by WLEN and closed by WLCUT_N
     for w in range(WORDS):
-        lines.append(f"XWG{w} WLB{w} PH{w // 4} PL{w % 4} WLEN VDDP VSS sg13g2_nand3_1")
+        lines.append(f"XWG{w} WLB{w} PH{w // 4} PL{w % 4} WLEN WLCUT_N VDDP VSS sg13g2_nand4_1")
     lines.append(".ends kumiko_decoder")
     return "\n".join(lines) + "\n"
 

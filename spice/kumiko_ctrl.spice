@@ -12,15 +12,20 @@ XISO Q lq ISO_N VDD VSS sg13g2_and2_1
 
 .subckt kumiko_ctrl CLK CS WE A3 A2 A1 A0
 + D15 D14 D13 D12 D11 D10 D9 D8 D7 D6 D5 D4 D3 D2 D1 D0
-+ PRST_N READY ISO_N DEL
-+ A3R A3R_N A2R A2R_N A1R A1R_N A0R A0R_N WLEN PCHB SAE WDE WRITE RDS
++ PRST_N READY ISO_N RD DEL SAE
++ A3R A3R_N A2R A2R_N A1R A1R_N A0R A0R_N WLEN PCHB WDE WRITE RDS
 + DIN15 DIN14 DIN13 DIN12 DIN11 DIN10 DIN9 DIN8 DIN7 DIN6 DIN5 DIN4 DIN3 DIN2 DIN1 DIN0
 + DINB15 DINB14 DINB13 DINB12 DINB11 DINB10 DINB9 DINB8 DINB7 DINB6 DINB5 DINB4 DINB3 DINB2 DINB1 DINB0
 + VDDP VDD VSS
 
-* register clock, 22 flip-flops
+* register clock, 6 flip-flops
 XCKIN ck1 CLK VDDP VSS sg13g2_buf_2
 XCKREG ckr ck1 VDDP VSS sg13g2_buf_4
+
+* data register clock, 16 flip-flops, which only a write opens
+XWREQ write_request csg WE VDDP VSS sg13g2_and2_1
+XCKGATE ckg ck1 write_request VDDP VSS sg13g2_lgcp_1
+XCKDATA ckw ckg VDDP VSS sg13g2_buf_4
 
 * take a request only while READY is high
 XCSG csg CS READY VDDP VSS sg13g2_and2_1
@@ -32,48 +37,49 @@ XRA3 A3R A3R_N ckr A3 PRST_N VDDP VSS sg13g2_dfrbp_1
 XRA2 A2R A2R_N ckr A2 PRST_N VDDP VSS sg13g2_dfrbp_1
 XRA1 A1R A1R_N ckr A1 PRST_N VDDP VSS sg13g2_dfrbp_1
 XRA0 A0R A0R_N ckr A0 PRST_N VDDP VSS sg13g2_dfrbp_1
-XRD15 DIN15 DINB15 ckr D15 PRST_N VDDP VSS sg13g2_dfrbp_1
-XRD14 DIN14 DINB14 ckr D14 PRST_N VDDP VSS sg13g2_dfrbp_1
-XRD13 DIN13 DINB13 ckr D13 PRST_N VDDP VSS sg13g2_dfrbp_1
-XRD12 DIN12 DINB12 ckr D12 PRST_N VDDP VSS sg13g2_dfrbp_1
-XRD11 DIN11 DINB11 ckr D11 PRST_N VDDP VSS sg13g2_dfrbp_1
-XRD10 DIN10 DINB10 ckr D10 PRST_N VDDP VSS sg13g2_dfrbp_1
-XRD9 DIN9 DINB9 ckr D9 PRST_N VDDP VSS sg13g2_dfrbp_1
-XRD8 DIN8 DINB8 ckr D8 PRST_N VDDP VSS sg13g2_dfrbp_1
-XRD7 DIN7 DINB7 ckr D7 PRST_N VDDP VSS sg13g2_dfrbp_1
-XRD6 DIN6 DINB6 ckr D6 PRST_N VDDP VSS sg13g2_dfrbp_1
-XRD5 DIN5 DINB5 ckr D5 PRST_N VDDP VSS sg13g2_dfrbp_1
-XRD4 DIN4 DINB4 ckr D4 PRST_N VDDP VSS sg13g2_dfrbp_1
-XRD3 DIN3 DINB3 ckr D3 PRST_N VDDP VSS sg13g2_dfrbp_1
-XRD2 DIN2 DINB2 ckr D2 PRST_N VDDP VSS sg13g2_dfrbp_1
-XRD1 DIN1 DINB1 ckr D1 PRST_N VDDP VSS sg13g2_dfrbp_1
-XRD0 DIN0 DINB0 ckr D0 PRST_N VDDP VSS sg13g2_dfrbp_1
+XRD15 DIN15 DINB15 ckw D15 PRST_N VDDP VSS sg13g2_dfrbp_1
+XRD14 DIN14 DINB14 ckw D14 PRST_N VDDP VSS sg13g2_dfrbp_1
+XRD13 DIN13 DINB13 ckw D13 PRST_N VDDP VSS sg13g2_dfrbp_1
+XRD12 DIN12 DINB12 ckw D12 PRST_N VDDP VSS sg13g2_dfrbp_1
+XRD11 DIN11 DINB11 ckw D11 PRST_N VDDP VSS sg13g2_dfrbp_1
+XRD10 DIN10 DINB10 ckw D10 PRST_N VDDP VSS sg13g2_dfrbp_1
+XRD9 DIN9 DINB9 ckw D9 PRST_N VDDP VSS sg13g2_dfrbp_1
+XRD8 DIN8 DINB8 ckw D8 PRST_N VDDP VSS sg13g2_dfrbp_1
+XRD7 DIN7 DINB7 ckw D7 PRST_N VDDP VSS sg13g2_dfrbp_1
+XRD6 DIN6 DINB6 ckw D6 PRST_N VDDP VSS sg13g2_dfrbp_1
+XRD5 DIN5 DINB5 ckw D5 PRST_N VDDP VSS sg13g2_dfrbp_1
+XRD4 DIN4 DINB4 ckw D4 PRST_N VDDP VSS sg13g2_dfrbp_1
+XRD3 DIN3 DINB3 ckw D3 PRST_N VDDP VSS sg13g2_dfrbp_1
+XRD2 DIN2 DINB2 ckw D2 PRST_N VDDP VSS sg13g2_dfrbp_1
+XRD1 DIN1 DINB1 ckw D1 PRST_N VDDP VSS sg13g2_dfrbp_1
+XRD0 DIN0 DINB0 ckw D0 PRST_N VDDP VSS sg13g2_dfrbp_1
 
 * access phase: the delayed clock lets the address settle before any word line gate opens
 XCKDLY ckd ck1 VDDP VSS sg13g2_dlygate4sd3_1
-XPH ph ckd acc VDDP VSS sg13g2_and2_1
+XPH PH ckd acc VDDP VSS sg13g2_and2_2
+XRD RD ckd acc we_q_n VDDP VSS sg13g2_and3_1
 
-* precharge off for the access phase
-XPCH PCHB ph VDDP VSS sg13g2_buf_4
+* word line enable for the phase; a read's word line is cut at the decoder
+XWLBUF WLEN PH VDDP VSS sg13g2_buf_4
 
-* word line enable, cut by the sense-enable latch on a read and held to the falling edge on a write
-XRDEND rdend sae0 we_q_n VDDP VSS sg13g2_nand2_1
-XWLEN wlen0 ph rdend VDDP VSS sg13g2_and2_1
-XWLBUF WLEN wlen0 VDDP VSS sg13g2_buf_4
-
-* sense enable, set by the delay chain and held for the rest of the phase
-XSAEN saen DEL sae0 ph VDDP VSS sg13g2_o21ai_1
-XSAEI sae0 saen VDDP VSS sg13g2_inv_1
-XSAEBUF SAE sae0 VDDP VSS sg13g2_buf_8
-
-* write enable onto the bitlines
-XWDE wde0 ph we_q VDDP VSS sg13g2_and2_1
+* A write ends in order: the word line falls with the phase, WDE waits for the
+* copy word line (DEL) to fall, and precharge waits for WDE, so that precharge
+* never fights the write driver or kicks the selected word line.
+XWDEH wde_hold PH DEL VDDP VSS sg13g2_or2_1
+XWDE wde0 wde_hold we_q VDDP VSS sg13g2_and2_1
 XWDEBUF WDE wde0 VDDP VSS sg13g2_buf_4
+XPCHH pch_hold PH WDE VDDP VSS sg13g2_or2_1
+XPCH PCHB pch_hold VDDP VSS sg13g2_buf_4
 
-* read strobe for the output latch, late enough for the sense latch to have split
-XRDLY saed SAE VDDP VSS sg13g2_dlygate4sd1_1
-XRDS rds0 saed we_q_n VDDP VSS sg13g2_and2_1
-XRDSBUF RDS rds0 VDDP VSS sg13g2_buf_2
+* read strobe for the output latch, straight from SAE
+XRDS rds_n SAE we_q_n VDDP VSS sg13g2_nand2_2
+XRDSBUF RDS rds_n VDDP VSS sg13g2_inv_4
+
+* estimated wire of the control nets
+Cwire_ckr ckr VSS 8f
+Cwire_ckw ckw VSS 15f
+Cwire_wlen WLEN VSS 10f
+Cwire_rds RDS VSS 15f
 
 * rail select on the VDD side, isolated like Q
 XWRITE WRITE we_q ISO_N VDD VSS sg13g2_and2_1

@@ -1,16 +1,25 @@
 * kumiko_sedelay: sense-enable delay chain
 
-.subckt kumiko_sedelay WLEN DEL VWLD VDDP VDD VSS
+.subckt kumiko_sedelay WLEN RD DEL SAE WLCUT_N VWLD VDDP VDD VSS
 
-* copy of a decoder gate
+* copy of a decoder gate and of a word line driver
 XTIE hi VDDP VSS sg13g2_tiehi
-XGATE dwlb WLEN hi hi VDDP VSS sg13g2_nand3_1
-
-* Copy of a word line driver with the gate load and wire of a row. Its output
-* is the chain's output, because the three gates that follow in the control
-* already give about 200 mV of bitline split at the slow corners.
+XGATE dwlb WLEN hi hi hi VDDP VSS sg13g2_nand4_1
 XDRV dwlb DEL VWLD VDD VSS kumiko_wldrv
-XLOAD0 VSS DEL VSS VSS sg13_lv_nmos w=4.8u l=0.13u
-XLOAD1 VSS DEL VSS VSS sg13_lv_nmos w=4.8u l=0.13u
-CWIRE DEL VSS 12f
+
+* Half a row of access gates and wire on the copy, so that DEL rises with the
+* word line's own slope and the chain tracks it over the corners. This load
+* sets the timing; retune it with the column and access benches.
+XLOAD VSS DEL VSS VSS sg13_lv_nmos w=4.8u l=0.13u
+CWIRE DEL VSS 6f
+
+* SAE on a read, tapered to the load of 16 sense amplifiers
+XSET sae_n DEL RD VDDP VSS sg13g2_nand2_2
+XBUF0 sae0 sae_n VDDP VSS sg13g2_inv_2
+XBUF1 sae1 sae0 VDDP VSS sg13g2_inv_4
+XBUF2 SAE sae1 VDDP VSS sg13g2_inv_16
+
+* Cut the word line at the decoder as SAE rises, so that the low bitline stops
+* falling one decoder gate and driver after SAE.
+XCUT WLCUT_N sae0 VDDP VSS sg13g2_inv_4
 .ends kumiko_sedelay
