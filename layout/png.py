@@ -9,10 +9,10 @@ import klayout.lay as klay
 
 # Panels: bottom and top of a band of the slice (um), magnification
 PANELS = [
-    (0.0, 65.9, 1.0),
-    (0.0, 16.2, 4.0),
-    (16.0, 27.6, 5.5),
-    (62.3, 65.9, 5.5),
+    (0.0, 70.4, 1.0),
+    (0.0, 20.7, 3.4),
+    (20.5, 32.1, 5.5),
+    (66.8, 70.4, 5.5),
 ]
 GAP_UM = 2.0
 
