@@ -2,16 +2,15 @@
 .include spice/kumiko_column.spice
 .include spice/kumiko_sedelay.spice
 
-* column with the array's estimated bitline wire, cell 0 under test
+* the drawn column, which carries its own bitline wire, cell 0 under test
 xcol 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 wl0 pchb sae wde din dinb out outb bl blb vdd vdd 0 kumiko_column
-cbl bl 0 6f
-cblb blb 0 6f
 vdd vdd 0 {vdd}
 
 * decoder gate and row driver on the full supply, as in a write
 xtie hi vdd 0 sg13g2_tiehi
 xgate wlb hi hi wlen wlcut_n vdd 0 sg13g2_nand4_1
 xdriver wlb wl0 vdd vdd 0 kumiko_wldrv
+* word line wire across the other 15 columns
 cwl wl0 0 12f
 
 * the row's cells in the other 15 columns, bitlines precharged

@@ -70,7 +70,8 @@ Comparison in a ``let``
 ``let got = qv > half`` in an ngspice control block does not compare. The
 ``>`` redirects the output to a file named ``half``, and ``got`` takes the value
 of ``qv``. A read check built this way flagged correct bits as wrong. Use
-``gt`` in a ``let``. Inside an ``if`` the ``>`` compares.
+``gt`` in a ``let``. Inside an ``if`` the ``>`` compares. The same holds for
+``<``, which leaves the variable undefined: use ``lt``.
 
 Write-margin bench stopped at its start check
 ---------------------------------------------
@@ -132,3 +133,100 @@ the first read at ss_cold, against the limit of 10 mV (0.439 mV at tt,
 5.394 mV at fs_hot). It is the smallest margin of the macro. Any further cut of
 the bleed must be paid for in start-up, for example by starting the bleed one
 edge earlier.
+
+Sense-enable chain too slow for a short split
+---------------------------------------------
+
+The first repair kept the chain as a copy of the word line driver followed by
+an ``o21ai_1`` that formed and held SAE and an ``inv_8`` that drove it. In a
+read of the column bench at ss_cold the two gates took 276 ps and 228 ps, so
+SAE still came 443 ps after the word line crossed half the supply. Each kit
+gate costs 70 to 120 ps at ss_cold, and an ``o21ai_1`` loaded by a large
+inverter is the slowest of them. The hold gate was needed only because the
+word line cut also ended the copy word line.
+
+The cut now acts at the decoder. WLEN is no longer cut, and every final
+decoder gate is a ``nand4_1`` whose fourth input, WLCUT_N, falls as SAE rises.
+The copy in ``kumiko_sedelay`` hangs on the uncut WLEN through a copy of the
+same gate, so it stays up to the end of the phase and SAE needs no hold. SAE is
+formed by a ``nand2_2`` on DEL and RD and tapered through ``inv_2``, ``inv_4``
+and ``inv_16``. RD carries the write-enable register's inverse, so SAE never
+fires on a write.
+
+Column bench against the macro
+------------------------------
+
+With the copy word line unloaded, the column bench gave 250 mV of split at
+ss_cold while the access bench of the macro gave 40 mV. The column schematic
+carries no wire, and the macro adds 12 fF of estimated wire to every word line
+and 6 fF to every bitline, so its word line rose about 130 ps later than the
+copy. A column bench for schematic tuning has to carry the same wire as the
+array. The copy word line now carries half a row of access gates and 6 fF, so
+that it follows the real word line's slope over the corners.
+
+Access bench measured one cycle long
+------------------------------------
+
+The eight back-to-back reads of the access bench first gave 11.6 to 12.6 ns.
+Q started at 0, so the eight bits that the first read leaves at 0 never moved,
+and their first crossing after the edge came in the next read. The bench now
+starts the output latches at the inverse of the first word, so every bit moves
+in every read, and it seeds each crossing time with a failing value.
+
+Time step collapse at sf_cold
+-----------------------------
+
+The access bench stopped at sf_cold with "timestep too small" 1.7 ns after the
+first read's clock edge, as SAE rose. The same deck ran through with a 0.05 ns
+maximum step (2.31 ns, 222 mV) and with ``reltol=1e-4`` (2.26 ns, 205 mV). The
+8% spread between the two shows that the default tolerance is too loose for the
+split, so the access bench uses ``reltol=1e-4``.
+
+Word line kick at the end of a write
+------------------------------------
+
+The write bench now drives the column through the control's own gates and ends
+each write in order: the word line falls, then WDE, then precharge. With the
+order fixed the word line still rose 23 to 35 mV above VDD for a few tens of
+picoseconds as it turned off, which is the driver's own input coupling through
+its gate-drain capacitance, not the precharge. The bench therefore takes the
+word line's peak from WDE's rise to the falling clock. A driver with a slower
+input edge would remove the kick, and nothing in the cell moves with it.
+
+Rail start-up fixed by a boost while waking
+-------------------------------------------
+
+The first rail's 9.83 mV at ss_cold was partly luck. Its tail at E3 (+27 mV)
+cancelled the dip when VWLD charges from VWLR (-19 mV with VWLD from 0 V), and
+in the macro VWLD sits at 0.16 V asleep and about 0.67 V by E3. A copy of the
+divider five times as strong, with its own trim switches, now runs from E1 to
+about 6 ns after WLS_EN, so that it also covers the dip. Four failures were met
+on the way: bleed legs switched at the bottom pulled VWLR down about 20 mV at
+release, because their long channels recharged from VWLR (the switch is now at
+the top); a slow release edge raised VWLR by 25 mV (the edge is squared by two
+inverters); the boost and the main divider disagreed by up to 12 mV over 50
+samples (larger main devices, and an always-on switch in the main divider so
+that both keep one ratio); and the switch charge at release kicked VWLR up 6
+to 7 mV (12 fF from the complementary boost signal cancels it). Power-down
+leakage rose by 43 nA at ff_hot through the boost's off switches.
+
+Drawn latch with a built-in offset
+----------------------------------
+
+The first drawn slice read a 0 as a 1 with 148 mV of split at ss_cold, while
+its schematic read it right. Each latch pair was one diffusion strip drawn
+ABBA, so the two outer drain strips of one device and both end dummies, whose
+gate, source and drain were all on OUT, loaded OUT with several femtofarads
+more than OUTB. LVS can't see such an imbalance. The pairs are now drawn so
+that OUT and OUTB carry the same strips and dummies.
+
+Active power cut by clock gating
+--------------------------------
+
+After the sense timing and the write end were repaired, the power bench gave
+0.3761 mW at tt. The 16 data registers now take their clock through a kit
+clock gate (``lgcp_1``) that only a write opens, which brought it to 0.3612 mW,
+and the sequencer's clock is now also held high in ACTIVE while PD is low,
+because no edge can change its state there, which brought it to 0.3353 mW. PD
+must then change while CLK is high in ACTIVE too, as the pin table asks; the
+power-down entry bench now raises PD 0.5 ns after a rising edge.

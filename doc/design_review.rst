@@ -3,9 +3,12 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it,
 with only the requirements and the plan in hand. A second reading of the plan
-and the specification added the cases C1 to C4. The table keeps each case that
-held, how it was fixed, and the run that now covers it. A run marked pending
-stands in ``signoff/pending`` until it exists.
+and the specification added the cases C1 to C4. The first whole circuit was
+then reviewed before the slice was drawn (R9 to R15), and the plan of its
+repairs once more (R16 to R19). The table keeps each case that held, how it was
+fixed, and the run that now covers it. A run marked pending stands in
+``signoff/pending`` until it exists. Figures named "CI run" come from the
+sign-off run that the README names.
 
 .. list-table::
    :header-rows: 1
@@ -122,3 +125,90 @@ stands in ``signoff/pending`` until it exists.
      - ``snm_mv`` is the Q-high lobe in every sample. The smaller lobe is
        printed beside it as ``snm_small_mv``.
      - ``snm`` at every corner and the ``read_snm_m4s_mv`` goal.
+   * - R9
+     - SAE fired 0.59 ns after the word line at ss_cold, at 441 to 662 mV of
+       split, and the word line stayed up 0.25 to 0.40 ns after SAE, so every
+       read took the low bitline to 20 to 270 mV.
+     - high
+     - SAE is formed from a copy of the decoder gate and word line driver
+       with half a row of load, and cuts the read's word line at the decoder
+       (WLCUT_N into every final ``nand4``), one gate and a driver after SAE.
+     - ``access`` at every corner (``bitline_dv``, ``vbl_low_mv``) and the
+       ``offset`` bench, 50 samples at each corner (``sense_offset_sigma``,
+       ``sense_offset_mean``, ``sense_resolve``). The worst offset mean plus
+       6 sigma is 69.5 mV, at ss_cold.
+   * - R10
+     - Read access was 3.587 ns at ss_cold, 0.67 ns of it from SAE to the read
+       strobe, with no wire load on the control nets.
+     - high
+     - The read strobe is a ``nand2_2`` and an ``inv_4`` on SAE, and ckr,
+       WLEN, the predecode lines, RDS, DIN and DINB, WLCUT_N, PCHB, SAE and WDE
+       carry estimated wire.
+     - ``access`` at every corner on the extracted slice (``read_access``).
+   * - R11
+     - Precharge turned on before WDE and the word line fell at the end of a
+       write, so the write driver fought the precharge and the word line was
+       kicked to 1.256 V at tt.
+     - high
+     - WDE is held by the copy word line and precharge by WDE, so a write ends
+       word line, WDE, precharge.
+     - ``write`` at every corner, driven through the control's own gates
+       (``write_end_order``, ``write_word_line_peak``).
+   * - R12
+     - Active power was 0.3901 mW at tt against 0.4 mW, before the slice's
+       capacitance.
+     - high
+     - R9 and R11, then a kit clock gate on the 16 data registers that only a
+       write opens, and the sequencer's clock held in ACTIVE while PD is low.
+     - ``power`` at tt on the extracted slice (``active_power``).
+   * - R13
+     - The rail was 9.83 mV from its settled level at the launching edge at
+       ss_cold against 10 mV, and about one mismatch sigma from failing.
+     - high
+     - A copy of the divider five times as strong runs from E1 to about 6 ns
+       after WLS_EN, so the static bleed does not grow.
+     - ``rail``, 50 samples at each corner (``rail_startup_samples``), and
+       ``wake`` at every corner (``wl_rail_startup``).
+   * - R14
+     - The access bench seeded its split with a passing 1e6 and kept the last
+       crossing time from bit to bit.
+     - medium
+     - Every figure of the access and write benches is seeded with a value
+       that fails its row, and each crossing time is seeded per bit.
+     - Reading of the benches. The run with SAE's node misnamed by hand was
+       not made.
+   * - R15
+     - Documents named the wrong tightest margin and figures without runs,
+       and a test claimed known answers for regression values.
+     - low
+     - The README and these notes name each figure's run.
+     - Reading. The SNM test cases still come from a deck that is not
+       committed, as before.
+   * - R16
+     - A model that integrates the cell current at a fixed word line level
+       misses the transistors by 57 to 128% at ss_cold.
+     - high
+     - The model takes V_WL(t) from a block run and I_cell(V_BL, V_WL).
+     - Pending with the model.
+   * - R17
+     - A column bench with a chain that ends at the copy word line, and with
+       7 fF on SAE, fires SAE far earlier than the macro.
+     - high
+     - The chain ends at SAE, and the column bench carries all 16 slices, so
+       SAE sees 16 sense amplifiers, the strobe gate and the word line cut.
+     - ``column`` on the extracted slice (``column_bitline_dv``) against
+       ``access`` at the same corner.
+   * - R18
+     - A read draws about 25 fC from VWLR, which the divider does not return
+       within a cycle, so a run of reads rides a lower rail.
+     - medium
+     - The split and the access time are judged over eight back-to-back reads
+       after an idle cycle. They hold, so the switched capacitor is not built.
+     - ``access`` at every corner, which also prints ``rail_droop_mv``.
+   * - R19
+     - ``signoff sim --at`` can't reach the passives' corners.
+     - low
+     - ``crossings/kumiko.toml`` includes the sign-off configuration and adds
+       the crossings, and ``make crossings`` runs it outside CI.
+     - ``doc/crossings.rst``. The macro benches at most crossings, and a pass
+       on the repaired design, are pending.
