@@ -123,6 +123,11 @@ model's constant-current assumption, not on a row that is judged now. A shorter
 split needs SAE started from the copy driver's input or a faster SAE buffer, or
 the replica-bitline timer that the specification names as later work.
 
+The chain was rebuilt later, as the section "Sense-enable chain too slow for a
+short split" tells. On the drawn slice the eight back-to-back reads of the
+access bench now give 171 to 330 mV over the corners with the low bitline at
+825 mV or above.
+
 Rail start-up margin at ss_cold
 -------------------------------
 
@@ -132,7 +137,8 @@ about 3.6 kOhm and its settling constant to about 7 ns. In the CI run of commit
 the first read at ss_cold, against the limit of 10 mV (0.439 mV at tt,
 5.394 mV at fs_hot). It is the smallest margin of the macro. Any further cut of
 the bleed must be paid for in start-up, for example by starting the bleed one
-edge earlier.
+edge earlier. The boost described under "Rail start-up fixed by a boost while
+waking" replaced that trade.
 
 Sense-enable chain too slow for a short split
 ---------------------------------------------

@@ -13,17 +13,23 @@ edges. It runs from one supply of 1.08 to 1.32 V over -20 to 85 C.
 ```
                  VDD (always on)                                       VDD
                   |                                                     |
-   TRIM[1:0] -> [wlrail: pMOS divider vs nMOS bleed, MIM decap]   [header: 4 pMOS segments] -> VDDP
+   TRIM[1:0] -> [wlrail: divider, wake boost, MIM decap]          [header: 4 pMOS segments] -> VDDP
                   |  VWLR          WRITE selects VDD                    |
                   +--[rail select]--> VWLD                              | (gated periphery)
                                        |                                |
- A[3:0] -> [input regs] -> [decoder] -> [16 x wldrv] -> WL[15:0] -> [ 16 x 16 bitcell array ]
- CS, WE, D  [ctrl: phases, PCHB, WLEN, WDE, WRITE]       |               | BL/BLB x 16
- CLK ------>[      sense-enable delay chain -> SAE ]  [16 x wlclamp]   [precharge][senseamp][writedrv] x 16
-                                                          ^                      |
+ A[3:0] -> [input regs] -> [decoder] -> [16 x wldrv] -> WL[15:0] -> [ 16 drawn column slices:        ]
+ CS, WE, D  [ctrl: phases, PCHB, WLEN, WDE, WRITE]  ^    |          [ 16 cells, precharge, senseamp, ]
+ CLK ------>[ sense-enable chain -> SAE, WLCUT_N ]--+ [16 x wlclamp] [ writedrv                        ]
+                                                          ^                      | OUT/OUTB x 16
  PD, RST_N -> [sequencer, always on] --CLAMP--------------+                [output latch] -> [iso] -> Q[15:0]
               HDR_N[3:0], RAIL_EN, WLS_EN, PRST_N, ISO_N, READY
 ```
+
+The column slice is drawn (below, built by `layout/kumiko_column.tcl`; 2.40 um
+by 70.37 um, from the bottom: sense amplifier, precharge, 16 cells with tie
+rows, write driver).
+
+![Column slice](doc/kumiko_column.png)
 
 ## Results
 
@@ -129,11 +135,12 @@ The top subcircuit is `kumiko_sram` in `spice/kumiko_sram.spice`, with its
 ports in the order CLK CS WE A3..A0 D15..D0 Q15..Q0 PD RST_N READY TRIM1 TRIM0
 VDD VSS.
 
-A PD change while CLK is low is meant to be safe, because the sequencer's
-clock gate takes its hold term through a latch that is closed while CLK is
-low, and to cost one cycle of wake-up. The sequencer's Icarus bench that will
-check this is not built yet, and the wake-up time above is for PD released
-while CLK is high.
+The sequencer's clock is held high wherever an edge can't change its state:
+asleep with PD high, and active with PD low. The gate takes its hold term
+through a latch that is open only while CLK is high, so a PD change while CLK
+is low is meant to be safe and to cost one cycle, of wake-up or of entry. The
+sequencer's Icarus bench that will check this is not built yet, and every
+figure here is for PD moved while CLK is high.
 
 ## Operation
 
@@ -143,12 +150,20 @@ main header segments (WAKE2), and the third turns on the rail select, releases
 the word line clamps, the periphery reset and the output isolation, and raises
 READY. The first access is taken at the fourth edge.
 
-On a read the input registers capture A, CS and WE, precharge is released, one
-word line rises from the underdriven rail, and the sense-enable delay chain
-fires the sense amplifiers. The word line falls at sense enable, the output
-latch drives Q, and precharge returns at the falling clock edge. On a write the
-rail select moves VWLD to VDD before the word line rises, and the write driver
-pulls the bitline of the zero side low.
+On a read the input registers capture A, CS and WE, precharge is released, and
+WLEN opens the decoder, so one word line rises from the underdriven rail. A
+copy of the decoder gate and of a word line driver, loaded with half a row,
+rises beside it and fires SAE through a tapered chain once the bitlines have
+split by about 170 mV at ss_cold. As SAE rises, WLCUT_N closes every final
+decoder gate, so the word line falls one gate and a driver later. The read
+strobe is taken straight from SAE, the output latch drives Q, and precharge
+returns at the falling clock edge.
+
+On a write the rail select moves VWLD to VDD before the word line rises, and
+the write driver pulls the bitline of the zero side low. SAE does not fire. A
+write ends in a fixed order: the word line falls with the phase, WDE waits for
+the copy word line to fall, and precharge waits for WDE. The 16 data registers
+take their clock through a kit clock gate that only a write opens.
 
 PD high at a rising edge lowers READY. An access sampled at that edge still
 completes (DRAIN), and at the next edge the sequencer clamps the word lines,
@@ -158,14 +173,22 @@ and every header segment, and holds its own clock high.
 ## Build and test
 
 The project needs the tools of this machine on PATH: ngspice, xschem, Yosys,
-and `signoff`, the sign-off command that judges every row of the
-specification, with the IHP SG13G2 kit under `$PDK_ROOT`. Python 3 with the
-packages in `requirements.txt` runs the SNM code and its tests.
+Magic, Netgen, KLayout, and `signoff`, the sign-off command that judges every
+row of the specification, with the IHP SG13G2 kit under `$PDK_ROOT`. Python 3
+with the packages in `requirements.txt` runs the SNM code, the layout rule
+script and their tests.
 
 ```
-make        # netlist every view, then run the sign-off
+make        # netlist every view, draw the slice, then run the sign-off
 make test   # the same views, pytest, then signoff run on each configuration
 ```
+
+`signoff/kumiko.toml` (kind models) judges the macro's rows, and
+`signoff/column.toml` (kind analog) the drawn slice: DRC, LVS, extraction, its
+read and the project's own latch-up and wide-metal rules. Three more targets
+run outside CI: `make layout-png` draws `doc/kumiko_column.png`, and
+`make crossings` and `make review` run the crossings of the specification's
+ranges and the review runs (`doc/crossings.rst`).
 
 `make test` is what CI runs through `.ci/run`, which first installs what it
 uses. On 8 cores the whole CI run took 27 minutes, inside the aim of 30, and a
@@ -180,9 +203,11 @@ everything that failed stands in `signoff/pending` with its reason.
 | `xschem/` | Leaf cells with their symbols |
 | `spice/` | Hand-written levels and stdcell netlists, with the script that types out the regular ones |
 | `rtl/` | The sequencer in SystemVerilog and its synthesis rules |
+| `layout/` | Magic script of the column slice, its rule script and its picture |
+| `crossings/` | Configuration and decks of the crossings, run outside CI |
 | `scripts/` | Synthesis script, the converter of the gate netlist to SPICE, and the writer of the results table |
 | `benches/` | ngspice decks, with the script that writes their stimulus |
 | `kumiko/` | Python measurement code (the SNM square) |
 | `tests/` | pytest, with its cases |
 | `signoff/` | Sign-off configuration, the copied limits and the pending list |
-| `doc/` | Design review and design notes |
+| `doc/` | Design review, design notes, crossings and the slice's picture |
