@@ -15,7 +15,11 @@ def limits(path):
     with open(path, "rb") as handle:
         data = tomllib.load(handle)
     rows = {}
+    benches = {}
+    worst = {}
     for spec in data.get("spec", []):
+        benches[spec["name"]] = spec.get("figure", "").split(".")[0]
+        worst[spec["name"]] = max if "max" in spec else min
         bound = []
         if "min" in spec:
             bound.append(f"at least {spec['min']:g}")
@@ -26,7 +30,7 @@ def limits(path):
         if spec.get("stretch") and spec.get("statistic") != "sigma":
             bound.append("stretch")
         rows[spec["name"]] = ", ".join(bound)
-    return rows
+    return rows, benches, worst
 
 
 def read_values(path):
@@ -36,7 +40,7 @@ def read_values(path):
     with open(path, newline="") as handle:
         for record in csv.DictReader(handle):
             corner = record["where"].replace(",", " ").split()[0]
-            values[record["row"]][corner] = float(record["value"])
+            values[record["row"]].setdefault(corner, []).append(float(record["value"]))
             sources[record["row"]].add(record["netlist"])
             units[record["row"]] = record["unit"]
     return values, sources, units
@@ -47,14 +51,21 @@ def main(argv):
     parser.add_argument("values", type=Path, help="values.csv of a signoff run")
     parser.add_argument("--limits", type=Path, nargs="+", required=True, help="TOML files with [[spec]] rows")
     parser.add_argument("--run", required=True, help="words naming the run, printed under the table")
+    parser.add_argument("--drawn", nargs="*", default=[],
+                        help="benches whose netlist holds the extracted slice, though signoff calls it schematic")
     args = parser.parse_args(argv)
 
     if not args.values.is_file():
         print(f"results_table: {args.values} is missing", file=sys.stderr)
         return 1
     bounds = {}
+    benches = {}
+    worst = {}
     for path in args.limits:
-        bounds.update(limits(path))
+        rows, row_benches, row_worst = limits(path)
+        bounds.update(rows)
+        benches.update(row_benches)
+        worst.update(row_worst)
     values, sources, units = read_values(args.values)
     if not values:
         print(f"results_table: {args.values} holds no figure", file=sys.stderr)
@@ -64,8 +75,12 @@ def main(argv):
     print("|---|---|---|" + "---|" * len(CORNERS) + "---|")
     for name, limit in bounds.items():
         measured = values.get(name, {})
-        cells = [f"{measured[corner]:.4g}" if corner in measured else "" for corner in CORNERS]
+        # a row judged on every sample shows its worst sample
+        pick = worst.get(name, min)
+        cells = [f"{pick(measured[corner]):.4g}" if corner in measured else "" for corner in CORNERS]
         source = ", ".join(sorted(sources.get(name, []))) or "not measured"
+        if measured and benches.get(name) in args.drawn:
+            source = "extracted slice"
         print(f"| {name} | {limit} | {units.get(name, '')} | " + " | ".join(cells) + f" | {source} |")
     print()
     print(f"Figures from {args.run}.")

@@ -36,3 +36,39 @@ def test_missing_or_empty_values_fail(tmp_path):
     empty = tmp_path / "values.csv"
     empty.write_text("row,where,value,unit,netlist\n")
     assert run(str(empty), "--limits", str(limits), "--run", "x").returncode == 1
+
+
+def test_drawn_benches_are_marked_extracted(tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text('[[spec]]\nname = "delay"\nfigure = "access.t"\nmax = 4.0\n'
+                      '[[spec]]\nname = "margin"\nfigure = "snm.m"\nmin = 50\n'
+                      '[[spec]]\nname = "later"\nfigure = "access.u"\nmax = 1\n')
+    values = tmp_path / "values.csv"
+    values.write_text('row,where,value,unit,netlist\n'
+                      'delay,tt,2.0,ns,schematic\n'
+                      'margin,tt,290,mV,schematic\n')
+    result = run(str(values), "--limits", str(limits), "--run", "x", "--drawn", "access")
+    assert result.returncode == 0, result.stderr
+    lines = result.stdout.splitlines()
+    assert "| delay | at most 4 | ns | 2 |  |  |  |  | extracted slice |" in lines
+    assert "| margin | at least 50 | mV | 290 |  |  |  |  | schematic |" in lines
+    assert "| later | at most 1 |  |  |  |  |  |  | not measured |" in lines
+
+
+def test_sampled_rows_show_their_worst_sample_in_both_orders(tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text('[[spec]]\nname = "error"\nfigure = "r.e"\nsamples = 3\nmax = 10\n'
+                      '[[spec]]\nname = "split"\nfigure = "r.s"\nsamples = 3\nmin = 100\n')
+    values = tmp_path / "values.csv"
+    values.write_text('row,where,value,unit,netlist\n'
+                      'error,tt sample 1,2.5,mV,schematic\n'
+                      'error,tt sample 2,7.5,mV,schematic\n'
+                      'error,tt sample 3,1.5,mV,schematic\n'
+                      'split,ss_cold sample 1,120,mV,schematic\n'
+                      'split,ss_cold sample 2,180,mV,schematic\n'
+                      'split,ss_cold sample 3,110,mV,schematic\n')
+    result = run(str(values), "--limits", str(limits), "--run", "x")
+    assert result.returncode == 0, result.stderr
+    lines = result.stdout.splitlines()
+    assert "| error | at most 10 | mV | 7.5 |  |  |  |  | schematic |" in lines
+    assert "| split | at least 100 | mV |  | 110 |  |  |  | schematic |" in lines
