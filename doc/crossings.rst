@@ -144,8 +144,63 @@ them alone, and ``make crossings`` runs them with the rest.
 recipes of ``benches/stimulus.py``, changing only the trim sources or the PD
 source. The decks include the same levels as the benches that they vary.
 
+Second pass
+-----------
+
+The whole pass of 73 runs was repeated on commit 0652802, which holds the
+repaired read and write paths, the rail's wake boost and the drawn slice, with
+``make crossings-runs`` and four runs at a time (``build/crossings/commit.txt``
+reads 0652802 with a clean tree). It ended with "73 runs, 0 with a failure or
+a missed row", so every row of every bench holds at every crossing. The whole
+table is ``build/crossings/table.rst``. The worst figures of each bench:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Worst figure and crossing
+     - Limit
+   * - ``snm``
+     - lowest sample 208.5 mV, sigma 13.7 mV, at ff_hot_low
+     - mean minus 4 sigma at least 50 mV
+   * - ``wm``
+     - lowest sample 241.8 mV, sigma 19.8 mV, at sf_hot
+     - mean minus 4 sigma at least 150 mV
+   * - ``offset``
+     - sigma 11.1 mV at fs_cold and ss_cold_fast_rc, largest sample -30.4 mV
+     - sigma at most 15 mV
+   * - ``rail``
+     - worst sample 5.41 mV at fs_cold
+     - every sample at most 10 mV
+   * - ``write``
+     - zero bitline 5.74 mV at ff_hot_low, word line fall to precharge
+       252.5 ps at ff_cold, no write error
+     - at most 100 mV, at least 0 ps
+   * - ``access``
+     - 2.854 ns and 168.9 mV at ss_cold_fast_rc, low bitline 821 mV at
+       ff_hot_low
+     - at most 4 ns, at least 100 mV
+   * - ``wake``
+     - 42.45 ns at ss_cold_fast_rc, rail error 4.09 mV at fs_cold
+     - at most 50 ns, at most 10 mV
+   * - ``leak``
+     - 3.473 uA at ff_hot_slow_rc
+     - at most 4 uA
+   * - review runs
+     - ``leak`` at codes 0, 1 and 3 at ff_hot, ``wake_early`` at tt and
+       ss_cold and ``power`` at ss_cold, all met
+     - as their rows
+
+The rail's start-up is worst at fs_cold (fast pMOS divider and slow nMOS bleed
+at 1.08 V and -20 C), a crossing that CI does not run, and it still keeps more
+than 4 mV of the 10 mV limit. The pass ran beside a whole CI run, so its time
+says nothing about the benches.
+
 First pass
 ----------
+
+The first pass is kept for the record. Its macro figures come from the design
+before the repairs.
 
 The first pass ran the bitcell, sense amplifier and write benches at every
 crossing, and ``access`` and ``wake`` at the two crossings that looked worst,

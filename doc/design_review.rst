@@ -197,7 +197,8 @@ sign-off run that the README names.
      - The chain ends at SAE, and the column bench carries all 16 slices, so
        SAE sees 16 sense amplifiers, the strobe gate and the word line cut.
      - ``column`` on the extracted slice (``column_bitline_dv``) against
-       ``access`` at the same corner.
+       ``access`` at the same corner: 178.0 against 171.2 mV at ss_cold in
+       the CI run of commit 78ffe4b.
    * - R18
      - A read draws about 25 fC from VWLR, which the divider does not return
        within a cycle, so a run of reads rides a lower rail.
@@ -210,5 +211,5 @@ sign-off run that the README names.
      - low
      - ``crossings/kumiko.toml`` includes the sign-off configuration and adds
        the crossings, and ``make crossings`` runs it outside CI.
-     - ``doc/crossings.rst``. The macro benches at most crossings, and a pass
-       on the repaired design, are pending.
+     - ``doc/crossings.rst``: the second pass, 73 runs on commit 0652802,
+       with no failure and no missed row.

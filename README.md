@@ -34,26 +34,30 @@ rows, write driver).
 ## Results
 
 Every figure below is from the whole sign-off run of CI (`.ci/run` in a clean
-clone of commit 907b50c, 27 minutes on 8 cores), on the schematic netlists with
-estimated wire loads. No block is drawn yet, so no figure comes from an
-extracted layout, and the read-failure model is not built yet, so none comes
-from the model. The table is written by
+clone of commit 78ffe4b, 54 minutes on 8 cores that also ran the
+crossings pass). The column slice is drawn, and every whole-macro bench
+(pattern, access, wake, leak, power, pdentry, write) simulates its extracted
+netlist with the rest of the macro on its schematics and estimated wire, so
+those rows are marked as from the extracted slice. The bitcell, offset and rail
+benches are on the schematic. The read-failure model is not built yet, so no
+figure comes from the model. The table is written by
 `scripts/results_table.py` from that run's `build/signoff/kumiko/spec/values.csv`.
-A mean or sigma row is over 50 fixed-seed mismatch samples at its corner, and
-the mean minus 4 sigma goals below the table take the worst corner.
+A mean or sigma row is over 50 fixed-seed mismatch samples at its corner, a
+sampled row without a statistic shows its worst sample, and the mean minus
+4 sigma goals below the table take the worst corner.
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot | sf_cold | fs_hot | Source |
 |---|---|---|---|---|---|---|---|---|
-| snm_mean_tt | at least 50 | mV | 293.9 |  |  |  |  | schematic |
-| snm_sigma_tt | enters a goal | mV | 14.17 |  |  |  |  | schematic |
+| snm_mean_tt | at least 50 | mV | 297.2 |  |  |  |  | schematic |
+| snm_sigma_tt | enters a goal | mV | 14.07 |  |  |  |  | schematic |
 | snm_mean_ss_cold | at least 50 | mV |  | 306.5 |  |  |  | schematic |
-| snm_sigma_ss_cold | enters a goal | mV |  | 14.79 |  |  |  | schematic |
-| snm_mean_ff_hot | at least 50 | mV |  |  | 257.3 |  |  | schematic |
-| snm_sigma_ff_hot | enters a goal | mV |  |  | 13.72 |  |  | schematic |
-| snm_mean_sf_cold | at least 50 | mV |  |  |  | 302.7 |  | schematic |
-| snm_sigma_sf_cold | enters a goal | mV |  |  |  | 14.64 |  | schematic |
-| snm_mean_fs_hot | at least 50 | mV |  |  |  |  | 234.9 | schematic |
-| snm_sigma_fs_hot | enters a goal | mV |  |  |  |  | 14.03 | schematic |
+| snm_sigma_ss_cold | enters a goal | mV |  | 14.55 |  |  |  | schematic |
+| snm_mean_ff_hot | at least 50 | mV |  |  | 263.7 |  |  | schematic |
+| snm_sigma_ff_hot | enters a goal | mV |  |  | 13.66 |  |  | schematic |
+| snm_mean_sf_cold | at least 50 | mV |  |  |  | 307.5 |  | schematic |
+| snm_sigma_sf_cold | enters a goal | mV |  |  |  | 14.5 |  | schematic |
+| snm_mean_fs_hot | at least 50 | mV |  |  |  |  | 234.3 | schematic |
+| snm_sigma_fs_hot | enters a goal | mV |  |  |  |  | 13.88 | schematic |
 | wm_mean_tt | at least 150 | mV | 377.4 |  |  |  |  | schematic |
 | wm_sigma_tt | enters a goal | mV | 19.44 |  |  |  |  | schematic |
 | wm_mean_ss_cold | at least 150 | mV |  | 286 |  |  |  | schematic |
@@ -64,24 +68,24 @@ the mean minus 4 sigma goals below the table take the worst corner.
 | wm_sigma_sf_cold | enters a goal | mV |  |  |  | 19.86 |  | schematic |
 | wm_mean_fs_hot | at least 150 | mV |  |  |  |  | 384.3 | schematic |
 | wm_sigma_fs_hot | enters a goal | mV |  |  |  |  | 19.08 | schematic |
-| snm_1v0_mean_tt | recorded, stretch | mV | 261.7 |  |  |  |  | schematic |
-| snm_1v0_sigma_tt | enters a goal | mV | 14.46 |  |  |  |  | schematic |
-| snm_1v0_mean_ss_cold | recorded, stretch | mV |  | 288.3 |  |  |  | schematic |
-| snm_1v0_sigma_ss_cold | enters a goal | mV |  | 15 |  |  |  | schematic |
-| snm_1v0_mean_ff_hot | recorded, stretch | mV |  |  | 221.1 |  |  | schematic |
-| snm_1v0_sigma_ff_hot | enters a goal | mV |  |  | 13.86 |  |  | schematic |
-| snm_1v0_mean_sf_cold | recorded, stretch | mV |  |  |  | 286.9 |  | schematic |
-| snm_1v0_sigma_sf_cold | enters a goal | mV |  |  |  | 14.76 |  | schematic |
-| snm_1v0_mean_fs_hot | recorded, stretch | mV |  |  |  |  | 224.2 | schematic |
-| snm_1v0_sigma_fs_hot | enters a goal | mV |  |  |  |  | 14.09 | schematic |
-| pattern_tt | at most 0 |  | 0 |  |  |  |  | schematic |
-| pattern | at most 0 |  | 0 | 0 | 0 | 0 | 0 | schematic |
-| read_access | at most 4 | ns | 2.19 | 3.587 | 1.565 | 2.707 | 2.844 | schematic |
-| bitline_dv | at least 100 | mV | 590.7 | 448.6 | 662.3 | 441.2 | 553.5 | schematic |
-| wake_up | at most 50 | ns | 41.71 | 43.21 | 41.07 | 42.27 | 42.42 | schematic |
-| wl_rail_startup | at most 10 | mV | 0.439 | 9.827 | 1.73 | 0.0362 | 5.394 | schematic |
-| pd_leakage | at most 4 | uA |  |  | 3.427 |  |  | schematic |
-| active_power | at most 0.4 | mW | 0.3901 |  |  |  |  | schematic |
+| snm_1v0_mean_tt | recorded, stretch | mV | 262 |  |  |  |  | schematic |
+| snm_1v0_sigma_tt | enters a goal | mV | 14.24 |  |  |  |  | schematic |
+| snm_1v0_mean_ss_cold | recorded, stretch | mV |  | 286 |  |  |  | schematic |
+| snm_1v0_sigma_ss_cold | enters a goal | mV |  | 14.61 |  |  |  | schematic |
+| snm_1v0_mean_ff_hot | recorded, stretch | mV |  |  | 224 |  |  | schematic |
+| snm_1v0_sigma_ff_hot | enters a goal | mV |  |  | 13.74 |  |  | schematic |
+| snm_1v0_mean_sf_cold | recorded, stretch | mV |  |  |  | 290.3 |  | schematic |
+| snm_1v0_sigma_sf_cold | enters a goal | mV |  |  |  | 14.58 |  | schematic |
+| snm_1v0_mean_fs_hot | recorded, stretch | mV |  |  |  |  | 222.3 | schematic |
+| snm_1v0_sigma_fs_hot | enters a goal | mV |  |  |  |  | 13.88 | schematic |
+| pattern_tt | at most 0 |  | 0 |  |  |  |  | extracted slice |
+| pattern | at most 0 |  | 0 | 0 | 0 | 0 | 0 | extracted slice |
+| read_access | at most 4 | ns | 1.769 | 2.851 | 1.285 | 2.216 | 2.281 | extracted slice |
+| bitline_dv | at least 100 | mV | 253.4 | 171.2 | 330.3 | 192.7 | 237.4 | extracted slice |
+| wake_up | at most 50 | ns | 41.3 | 42.45 | 40.81 | 41.76 | 41.84 | extracted slice |
+| wl_rail_startup | at most 10 | mV | 0.051 | 0.1783 | 0.245 | 0.5836 | 0.374 | extracted slice |
+| pd_leakage | at most 4 | uA |  |  | 3.473 |  |  | extracted slice |
+| active_power | at most 0.4 | mW | 0.3465 |  |  |  |  | extracted slice |
 | model_agreement | at most 10 |  |  |  |  |  |  | not measured |
 | vmin_model | at most 1, stretch |  |  |  |  |  |  | not measured |
 | seq_bench | at most 0 |  |  |  |  |  |  | not measured |
@@ -91,29 +95,56 @@ the mean minus 4 sigma goals below the table take the worst corner.
 | seq_hold_slow | at least 0 |  |  |  |  |  |  | not measured |
 | seq_setup_fast | at least 0 |  |  |  |  |  |  | not measured |
 | seq_hold_fast | at least 0 |  |  |  |  |  |  | not measured |
-| pd_entry_write | at most 0 |  | 0 | 0 | 0 | 0 | 0 | schematic |
-| cell_write | at most 0 |  | 0 | 0 | 0 | 0 | 0 | schematic |
-| write_bitline | at most 100 | mV | 11.73 | 0.7628 | 12.28 | 5.82 | 6.003 | schematic |
+| pd_entry_write | at most 0 |  | 0 | 0 | 0 | 0 | 0 | extracted slice |
+| cell_write | at most 0 |  | 0 | 0 | 0 | 0 | 0 | extracted slice |
+| write_bitline | at most 100 | mV | 2.127 | 1.13 | 4.288 | 1.156 | 1.631 | extracted slice |
+| write_end_order | at least 0 | ps | 378.8 | 615.2 | 262.7 | 465.6 | 490.6 | extracted slice |
+| write_word_line_peak | at most 20 | mV | 0.076 | 0.176 | 0.073 | 0.191 | 0.044 | extracted slice |
+| rail_startup_tt | at most 10 | mV | 2.739 |  |  |  |  | schematic |
+| rail_startup_ss_cold | at most 10 | mV |  | 2.646 |  |  |  | schematic |
+| rail_startup_ff_hot | at most 10 | mV |  |  | 1.804 |  |  | schematic |
+| rail_startup_sf_cold | at most 10 | mV |  |  |  | 2.789 |  | schematic |
+| rail_startup_fs_hot | at most 10 | mV |  |  |  |  | 2.729 | schematic |
+| sense_offset_sigma_tt | at most 15 | mV | 10.58 |  |  |  |  | schematic |
+| sense_offset_mean_tt | at least -5, at most 5 | mV | -2.529 |  |  |  |  | schematic |
+| sense_resolve_tt | at most 200 | ps | 62.55 |  |  |  |  | schematic |
+| sense_offset_sigma_ss_cold | at most 15 | mV |  | 11.13 |  |  |  | schematic |
+| sense_offset_mean_ss_cold | at least -5, at most 5 | mV |  | -2.747 |  |  |  | schematic |
+| sense_resolve_ss_cold | at most 200 | ps |  | 109.4 |  |  |  | schematic |
+| sense_offset_sigma_ff_hot | at most 15 | mV |  |  | 9.952 |  |  | schematic |
+| sense_offset_mean_ff_hot | at least -5, at most 5 | mV |  |  | -2.319 |  |  | schematic |
+| sense_resolve_ff_hot | at most 200 | ps |  |  | 39.09 |  |  | schematic |
+| sense_offset_sigma_sf_cold | at most 15 | mV |  |  |  | 11.01 |  | schematic |
+| sense_offset_mean_sf_cold | at least -5, at most 5 | mV |  |  |  | -2.696 |  | schematic |
+| sense_resolve_sf_cold | at most 200 | ps |  |  |  | 88 |  | schematic |
+| sense_offset_sigma_fs_hot | at most 15 | mV |  |  |  |  | 10.62 | schematic |
+| sense_offset_mean_fs_hot | at least -5, at most 5 | mV |  |  |  |  | -2.564 | schematic |
+| sense_resolve_fs_hot | at most 200 | ps |  |  |  |  | 73.78 | schematic |
 
-Figures from the CI run of commit 907b50c.
+Figures from the CI run of commit 78ffe4b.
 
 | Goal | Limit | Worst corner value |
 |---|---|---|
-| read_snm_m4s_mv, read SNM mean minus 4 sigma at 1.08 to 1.32 V | at least 50 mV | 178.78 mV |
+| read_snm_m4s_mv, read SNM mean minus 4 sigma at 1.08 to 1.32 V | at least 50 mV | 178.80 mV |
 | write_margin_m4s_mv, write margin mean minus 4 sigma | at least 150 mV | 176.23 mV |
-| read_snm_1v0_m4s_mv, the stretch goal at 1.0 V | recorded | 165.62 mV |
+| read_snm_1v0_m4s_mv, the stretch goal at 1.0 V | recorded | 166.74 mV |
 
-The tightest margins of that run are the rail start-up at ss_cold (9.827 mV
-against 10 mV) and the access time at ss_cold (3.587 ns against 4.0 ns). The
-rows `pd_entry_write`, `cell_write` and `write_bitline` are the project's own,
-in `signoff/kumiko.toml`. After that run the write bench's controls gained
-200 ohm sources in front of their buffers, and `signoff sim` of `write` then
-gave `cell_write` 0 and `write_bitline` 0.766 to 12.30 mV over the five
-corners.
+The drawn slice's own configuration, `signoff/column.toml`, ends in SIGNOFF
+PASS in the same run: zero DRC errors, an LVS match, the column read
+(`column_bitline_dv`) 259.6, 178.0, 332.4, 179.9 and 262.1 mV over tt, ss_cold, ff_hot, sf_cold and
+fs_hot, the worst tie distance 11.68 um (at most 20) and no wide-metal
+violation. Both planted faults of the run are caught: the rail's boost trim
+switches on the wrong bits (`rail_startup_ss_cold`) and a tie row left out of
+the slice (`column_tie_distance`).
 
-The rows `model_agreement` and `vmin_model` wait for the model, and the
-sequencer's logic rows wait for its Icarus benches and flow. They stand, with
-every other part not built yet, in `signoff/pending`, which CI prints.
+Every locked row that is measured holds with at least 10% of its limit to
+spare. The tightest are active power (0.3465 mW against 0.4 mW at tt, 13%),
+power-down leakage (3.473 uA against 4 uA at ff_hot, 13%) and wake-up
+(42.45 ns against 50 ns at ss_cold, 15%). The access rows are judged over
+eight back-to-back reads after an idle cycle. The rows `model_agreement` and
+`vmin_model` wait for the model, and the sequencer's logic rows wait for its
+Icarus benches and flow. They stand, with every other part not built yet, in
+`signoff/pending`, which CI prints.
 
 ## Pins
 
@@ -191,8 +222,11 @@ run outside CI: `make layout-png` draws `doc/kumiko_column.png`, and
 ranges and the review runs (`doc/crossings.rst`).
 
 `make test` is what CI runs through `.ci/run`, which first installs what it
-uses. On 8 cores the whole CI run took 27 minutes, inside the aim of 30, and a
-second clean-clone run of commit 070a836 gave the same figures in 24 minutes. The last line of each sign-off
+uses. On 8 cores the whole CI run of commit 78ffe4b took 54 minutes, over the
+aim of 30, while the machine also ran the crossings pass four runs at a time,
+and a run of commit 0652802 beside the same pass took 49 minutes. The pattern
+bench sets the floor: one run took 30.2 minutes at ss_cold with the drawn slice
+(`minutes = 61` in `signoff/kumiko.toml`). The last line of each sign-off
 log is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed stands in `signoff/pending` with its reason.
 
