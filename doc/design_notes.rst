@@ -143,6 +143,11 @@ waking" replaced that trade.
 Sense-enable chain too slow for a short split
 ---------------------------------------------
 
+The figures of this section and of the four after it come from ``signoff sim``
+runs of one bench at a time on the working tree while the repairs were made,
+before commit e9540fd. Figures named as from a CI run come from the run that
+the README names.
+
 The first repair kept the chain as a copy of the word line driver followed by
 an ``o21ai_1`` that formed and held SAE and an ``inv_8`` that drove it. In a
 read of the column bench at ss_cold the two gates took 276 ps and 228 ps, so
