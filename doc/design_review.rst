@@ -100,8 +100,10 @@ sign-off run that the README names.
        while CLK is high, so it can't move while CLK is low. A PD change in
        the low phase is then safe and costs one cycle of wake-up, and the
        datasheet asks for PD to change only while CLK is high.
-     - Pending: the sequencer's Icarus bench and the clock-gating check of its
-       flow.
+     - ``seq_tb`` (``seq_bench``): PD rising and falling in both clock phases,
+       with every edge of the gated clock checked against CLK, on the RTL and
+       on the synthesised netlist. The clock-gating check of the flow is
+       pending.
    * - C2
      - A decoder that ignores its upper address bits passes a pattern that
        writes every word before reading any, because aliased words then hold

@@ -1,0 +1,76 @@
+"""Sequencer Icarus benches and their runner."""
+
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+RUNNER = "tb/seq_sim.py"
+WORK = ROOT / "build" / "tests" / "seq_bench"
+FAULT = ROOT / "tests" / "faults" / "seq_rail_select_early.patch"
+
+
+def run_bench(bench, name, *arguments, **environment):
+    folder = WORK / name
+    shutil.rmtree(folder, ignore_errors=True)
+    folder.mkdir(parents=True)
+    result = subprocess.run([sys.executable, RUNNER, bench, *arguments], cwd=ROOT, capture_output=True,
+                            text=True, env={**os.environ, "SIGNOFF_DIR": str(folder), **environment})
+    print(result.stdout, result.stderr)
+    return result
+
+
+def figure(result, name):
+    values = re.findall(rf"(?m)^{name} = (\d+)$", result.stdout)
+    assert len(values) == 1, f"{len(values)} lines of {name}"
+    return int(values[0])
+
+
+def test_bench_passes_on_rtl():
+    result = run_bench("seq_tb", "rtl", "--design", "rtl")
+    assert result.returncode == 0
+    assert figure(result, "failures") == 0
+    assert "coverage 0 bins missing" in result.stdout
+
+
+def test_reset_passes_on_rtl():
+    result = run_bench("seq_reset", "reset_rtl", "--design", "rtl")
+    assert result.returncode == 0
+    assert figure(result, "unknown_outputs") == 0
+
+
+def test_fault_is_counted():
+    folder = WORK / "fault_source"
+    shutil.rmtree(folder, ignore_errors=True)
+    (folder / "rtl").mkdir(parents=True)
+    shutil.copy(ROOT / "rtl" / "kumiko_seq.sv", folder / "rtl")
+    subprocess.run(["patch", "-s", "-p1", "-d", str(folder), "-i", str(FAULT)], check=True)
+
+    result = run_bench("seq_tb", "fault", "--source", str(folder / "rtl" / "kumiko_seq.sv"))
+    assert result.returncode == 0
+    assert figure(result, "failures") > 0
+    assert "expected WAKE1" in result.stdout
+
+
+def test_garbled_design_fails():
+    result = run_bench("seq_tb", "garbled", "--source", "tests/cases/seq_garbled.sv")
+    assert result.returncode != 0
+    assert "iverilog failed" in result.stderr
+    assert "failures =" not in result.stdout
+
+
+def test_missing_design_fails():
+    result = run_bench("seq_reset", "missing", "--source", "tests/cases/no_such_design.sv")
+    assert result.returncode != 0
+    assert "design not found" in result.stderr
+    assert "unknown_outputs =" not in result.stdout
+
+
+def test_missing_kit_fails():
+    result = run_bench("seq_tb", "nokit", "--design", "rtl", PDK_ROOT="/nokit")
+    assert result.returncode != 0
+    assert "kit model not found" in result.stderr
+    assert "failures =" not in result.stdout
