@@ -21,6 +21,7 @@ netlists: $(NETLISTS)
 include rtl/seq.mk
 include layout/layout.mk
 include crossings/crossings.mk
+include flow/flow.mk
 
 # netlist a leaf cell; its symbol sets the port order
 build/xschem/%.spice: xschem/%.sch xschem/%.sym

@@ -102,8 +102,9 @@ sign-off run that the README names.
        datasheet asks for PD to change only while CLK is high.
      - ``seq_tb`` (``seq_bench``): PD rising and falling in both clock phases,
        with every edge of the gated clock checked against CLK, on the RTL and
-       on the synthesised netlist. The clock-gating check of the flow is
-       pending.
+       on the synthesised netlist. ``seq_flow`` times the clock-gating setup
+       and hold checks at the OR gate (``seq_gate_setup``, ``seq_gate_hold``)
+       with PD allowed to change from the falling edge.
    * - C2
      - A decoder that ignores its upper address bits passes a pattern that
        writes every word before reading any, because aliased words then hold
