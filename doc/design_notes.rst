@@ -241,3 +241,59 @@ and the sequencer's clock is now also held high in ACTIVE while PD is low,
 because no edge can change its state there, which brought it to 0.3353 mW. PD
 must then change while CLK is high in ACTIVE too, as the pin table asks; the
 power-down entry bench now raises PD 0.5 ns after a rising edge.
+
+Model's loads taken from the schematic cells
+--------------------------------------------
+
+The model's first word line block loaded the row with 16 schematic bitcells and
+the extracted slice's word line wire, and 16 schematic sense amplifiers on SAE.
+At tt the word line then crossed its 50% point 11 ps later and SAE 5 ps later
+than in the transistor read, so the SAE delay came out 185 ps against 191 ps.
+The schematic devices carry the kit's pre-layout estimates (``pre_layout=1``),
+which the extracted slice's devices don't. The row and SAE loads of the model's
+block run are now 16 extracted slices with their bitlines held at the supply,
+which gives 190.0 ps against 190.9 ps (``signoff sim`` of the model bench, tt).
+
+Bitline capacitance read against the other bitline
+--------------------------------------------------
+
+The model's first capacitance run drew a known charge from BL and subtracted the
+drift of BLB, which gave 37.2 fF and a model 27% low at tt. BLB was not idle: as
+BL and OUT fall, the latch's pMOS pulls OUTB, and BLB with it, from the level
+that PCHB's rising edge left (about 40 mV above VDDP) back to VDDP. The figure
+is now the charge over BL's own drop (28.3 fF with every cell holding 0), and
+the integration starts from that kicked level instead of VDD.
+
+Offset bisection at a low supply
+--------------------------------
+
+The model's offset run first took a latch still undecided at the end of its
+run as sitting on the balance point. At ss_cold and 0.8 V the latch is merely
+slow, so every bisection stopped at its first step and the offset's spread came
+out as 0 mV. Only the sign of OUT - OUTB is taken now.
+
+Word line rise over its budget
+------------------------------
+
+The block bench of the word line (``wlrise``) gives a 10 to 90% rise of
+389.7 ps at ss_cold against the plan's 150 ps. With VWLD ideal it is 254 ps,
+and with a step on WLB as well 205 ps, so both the sag of VWLD through the read
+select switch (84 mV) and the 2 um driver pMOS, with about 0.96 V of gate drive,
+take part. A 6 um driver with a 12 um select switch still gives 241 ps. Read
+access meets its limit with 29% to spare at ss_cold and the sense timing tracks
+the word line through its copy, so the driver stays at 2 um and the row stays
+open in the pending list. The same bench shows the rail dipping 21 to 34 mV as
+a word line rises, over the rail's 20 mV budget, and PCHB falling in 79 to
+138 ps from a plain ``buf_4``, not spread over 0.5 ns as planned. The header's
+droop still meets its 50 mV budget (at most 35.5 mV at ff_hot).
+
+Clock gate opened by the stock clock tree
+-----------------------------------------
+
+The first route of the sequencer through the stock flow built its clock tree on
+CLK, which delayed the hold latch's gate to match the state flip-flops. The
+latch then closed about 0.28 ns after the OR gate's CLK input had fallen, so a
+PD change early in the low phase could reach the OR gate while CLK was low and
+make a false edge (a hold slack of -0.349 ns against PD from the falling edge).
+The tree is now built on the gated clock alone, so the latch and the OR gate
+take the same CLK edge, as in a clock-gating cell.

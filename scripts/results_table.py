@@ -53,6 +53,8 @@ def main(argv):
     parser.add_argument("--run", required=True, help="words naming the run, printed under the table")
     parser.add_argument("--drawn", nargs="*", default=[],
                         help="benches whose netlist holds the extracted slice, though signoff calls it schematic")
+    parser.add_argument("--model", nargs="*", default=[],
+                        help="benches whose figures come from the read-failure model")
     args = parser.parse_args(argv)
 
     if not args.values.is_file():
@@ -81,6 +83,8 @@ def main(argv):
         source = ", ".join(sorted(sources.get(name, []))) or "not measured"
         if measured and benches.get(name) in args.drawn:
             source = "extracted slice"
+        if measured and benches.get(name) in args.model:
+            source = "model, against a read of the extracted slice"
         print(f"| {name} | {limit} | {units.get(name, '')} | " + " | ".join(cells) + f" | {source} |")
     print()
     print(f"Figures from {args.run}.")

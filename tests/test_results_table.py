@@ -72,3 +72,18 @@ def test_sampled_rows_show_their_worst_sample_in_both_orders(tmp_path):
     lines = result.stdout.splitlines()
     assert "| error | at most 10 | mV | 7.5 |  |  |  |  | schematic |" in lines
     assert "| split | at least 100 | mV |  | 110 |  |  |  | schematic |" in lines
+
+
+def test_model_benches_are_marked_model(tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text('[[spec]]\nname = "agreement"\nfigure = "model.e"\nmax = 10\n'
+                      '[[spec]]\nname = "delay"\nfigure = "access.t"\nmax = 4.0\n')
+    values = tmp_path / "values.csv"
+    values.write_text('row,where,value,unit,netlist\n'
+                      'agreement,ss_cold,4.2,%,schematic\n'
+                      'delay,tt,2.0,ns,schematic\n')
+    result = run(str(values), "--limits", str(limits), "--run", "x", "--drawn", "access", "--model", "model")
+    assert result.returncode == 0, result.stderr
+    lines = result.stdout.splitlines()
+    assert "| agreement | at most 10 | % |  | 4.2 |  |  |  | model, against a read of the extracted slice |" in lines
+    assert "| delay | at most 4 | ns | 2 |  |  |  |  | extracted slice |" in lines
