@@ -22,6 +22,7 @@ include rtl/seq.mk
 include layout/layout.mk
 include crossings/crossings.mk
 include flow/flow.mk
+include doc/plots/plots.mk
 
 # netlist a leaf cell; its symbol sets the port order
 build/xschem/%.spice: xschem/%.sch xschem/%.sym

@@ -34,16 +34,17 @@ sign-off run that the README names.
        always-on divider in power-down, about 25 uA at tt.
      - high
      - Every bleed leg has a RAIL_EN switch in series.
-     - ``leak`` at ff_hot at code 2 (``pd_leakage``). The runs at codes 0, 1
-       and 3 are pending.
+     - ``leak`` at ff_hot at code 2 (``pd_leakage``), and at codes 0, 1 and 3
+       in the first crossings pass (3.466 to 3.488 uA, the crossings page).
    * - R3
      - The sequencer's flip-flops on VDD, clocked at 100 MHz through
        power-down, draw more than the whole leakage limit.
      - high
      - The sequencer's clock passes an OR-type gate held high in SLEEP while
        PD is high. It closes only while CLK is high.
-     - ``leak`` at ff_hot with CLK running. The wake run with PD released
-       just before an edge is pending.
+     - ``leak`` at ff_hot with CLK running, ``wake_early`` (PD released just
+       before an edge) at tt and ss_cold in the first crossings pass, and
+       ``seq_tb`` at logic level.
    * - R4
      - Powering the rail select at E1, while VDDP and every decoder output are
        still near 0 V, turns on all 16 word line drivers against their clamps.
@@ -64,8 +65,10 @@ sign-off run that the README names.
      - ``access`` at every corner printing ``dv_se_mv`` and ``vbl_low_mv``.
        In the CI run of commit 907b50c the split is 441 to 662 mV rather than
        about 200 mV, and the low bitline is 552 mV at fs_hot, under 0.6 V
-       (the design notes). The model
-       and its planted fault are pending.
+       (the design notes). ``model`` at every corner (``model_agreement``)
+       against its own transistor read of the column, and the planted fault
+       ``model_cell_capacitance`` (the bitline capacitance divided among its 16
+       cells), which must fail ``model_agreement_tt``.
    * - R6
      - The pattern bench could run past the 30 minutes that a run is allowed
        and fail with no fault in the circuit.
@@ -89,8 +92,10 @@ sign-off run that the README names.
        header, 90 to 170 mV of VDDP droop.
      - medium
      - Main header segments of 50 um each and a slowed PCHB falling edge.
-     - ``power`` at tt printing ``vddp_min_mv``. The run at ss_cold is
-       pending.
+     - ``power`` at tt printing ``vddp_min_mv``, the same bench at ss_cold in
+       the first crossings pass (1049.9 mV), and ``header`` at every corner
+       (``header_droop``, the precharge of 16 bitlines from 0 V after a
+       write).
    * - C1
      - PD falling while CLK is low opens the clock gate mid-phase, so the
        sequencer can see a runt edge or a false edge and release the clamps
@@ -192,7 +197,10 @@ sign-off run that the README names.
        misses the transistors by 57 to 128% at ss_cold.
      - high
      - The model takes V_WL(t) from a block run and I_cell(V_BL, V_WL).
-     - Pending with the model.
+     - ``model`` at every corner, printing the split's error at SAE
+       (``dv_error_pct``) and at 0.1, 0.2 and 0.3 ns after the word line's 50%
+       point. In ``signoff sim`` runs of commit 24d91e3 the error at SAE is
+       4.46% at tt and 4.22% at ss_cold.
    * - R17
      - A column bench with a chain that ends at the copy word line, and with
        7 fF on SAE, fires SAE far earlier than the macro.
