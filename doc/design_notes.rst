@@ -276,10 +276,12 @@ Word line rise over its budget
 ------------------------------
 
 The block bench of the word line (``wlrise``) gives a 10 to 90% rise of
-389.7 ps at ss_cold against the plan's 150 ps. With VWLD ideal it is 254 ps,
-and with a step on WLB as well 205 ps, so both the sag of VWLD through the read
-select switch (84 mV) and the 2 um driver pMOS, with about 0.96 V of gate drive,
-take part. A 6 um driver with a 12 um select switch still gives 241 ps. Read
+389.7 ps at ss_cold against the plan's 150 ps with schematic cells as the row,
+and 357.8 ps with the 16 drawn slices. With VWLD ideal it was 254 ps, and with
+a step on WLB as well 205 ps (schematic row), so both the sag of VWLD through
+the read select switch (84 mV) and the 2 um driver pMOS, with about 0.96 V of
+gate drive, take part. A 6 um driver with a 12 um select switch still gives
+227.3 ps on the drawn row. Read
 access meets its limit with 29% to spare at ss_cold and the sense timing tracks
 the word line through its copy, so the driver stays at 2 um and the row stays
 open in the pending list. The same bench shows the rail dipping 21 to 34 mV as

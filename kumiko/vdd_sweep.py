@@ -9,30 +9,65 @@ CORNERS = ("tt", "ss_cold", "ff_hot", "sf_cold", "fs_hot")
 COLUMNS = ("vdd_v", "split_mv", "split_sigma_mv", "wl_sae_ps", "c_bl_ff", "snm_q_high_mv",
            "snm_q_low_mv", "snm_sigma_mv", "snm_low_sigma_mv", "offset_mean_mv",
            "offset_sigma_mv", "p_sense", "p_upset", "p_macro")
+SPLIT_COLUMNS = ("time_ps", "transistor_mv", "model_mv")
+SPLIT_CORNERS = ("tt", "ss_cold")
 
 
 class SweepError(Exception):
     pass
 
 
-def read_corner(runs, corner):
-    """Rows of one corner's model_vdd.csv, as numbers."""
-    path = Path(runs) / corner / "spec" / "model" / corner / "model_vdd.csv"
+def read_numbers(runs, corner, name, columns, least):
+    """Rows of one run's CSV file, as numbers."""
+    path = Path(runs) / corner / "spec" / "model" / corner / name
     if not path.is_file():
         raise SweepError(f"{corner}: {path} is missing; did its run fail?")
     with open(path, newline="") as handle:
         reader = csv.DictReader(handle)
-        if tuple(reader.fieldnames or ()) != COLUMNS:
-            raise SweepError(f"{corner}: {path.name} has columns {reader.fieldnames}")
+        if tuple(reader.fieldnames or ()) != columns:
+            raise SweepError(f"{corner}: {name} has columns {reader.fieldnames}")
         rows = []
         for line, row in enumerate(reader, start=2):
             try:
-                rows.append({name: float(row[name]) for name in COLUMNS})
+                rows.append({column: float(row[column]) for column in columns})
             except (TypeError, ValueError):
-                raise SweepError(f"{corner}: line {line} of {path.name} is not numeric") from None
-    if len(rows) < 2:
-        raise SweepError(f"{corner}: {path.name} holds {len(rows)} rows")
+                raise SweepError(f"{corner}: line {line} of {name} is not numeric") from None
+    if len(rows) < least:
+        raise SweepError(f"{corner}: {name} holds {len(rows)} rows")
     return rows
+
+
+def read_corner(runs, corner):
+    """Failure and its parts against VDD at one corner."""
+    return read_numbers(runs, corner, "model_vdd.csv", COLUMNS, 2)
+
+
+def read_split(runs, corner):
+    """Split against time from the word line's 50% point, transistors and model."""
+    return read_numbers(runs, corner, "model_split.csv", SPLIT_COLUMNS, 10)
+
+
+def plot_split(splits, path, commit):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(figsize=(5.2, 3.4), dpi=110)
+    for (corner, rows), colour in zip(splits.items(), ("tab:blue", "tab:red")):
+        shown = [row for row in rows if row["time_ps"] >= -100]
+        time = [row["time_ps"] for row in shown]
+        truth = [row["transistor_mv"] for row in shown]
+        fitted = [row["model_mv"] for row in shown]
+        axes.plot(time, truth, color=colour, label=f"{corner}, transistors")
+        axes.plot(time, fitted, color=colour, linestyle="--", label=f"{corner}, model")
+    axes.set_xlabel("time from the word line's 50% point (ps)")
+    axes.set_ylabel("BLB - BL (mV)")
+    axes.set_title(f"Bitline split up to SAE (commit {commit})", fontsize=9)
+    axes.grid(True, linewidth=0.3)
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
 
 
 def write_table(sweep, path, command, commit):
@@ -80,6 +115,7 @@ def main(argv):
         for corner in CORNERS:
             print(f"vdd_sweep: reading {corner}")
             sweep[corner] = read_corner(args.runs, corner)
+        splits = {corner: read_split(args.runs, corner) for corner in SPLIT_CORNERS}
     except SweepError as error:
         print(f"vdd_sweep: {error}", file=sys.stderr)
         return 1
@@ -87,11 +123,12 @@ def main(argv):
     out = Path(args.out)
     write_table(sweep, out / "model_vdd.csv", args.command, args.commit)
     plot(sweep, out / "model_vdd.png", args.commit)
+    plot_split(splits, out / "model_split.png", args.commit)
     for corner, rows in sweep.items():
         failing = [row["vdd_v"] for row in rows if row["p_macro"] > 1e-3]
         print(f"vdd_sweep: {corner}: fails above 1e-3 at "
               f"{', '.join(f'{v:.2f}' for v in failing) or 'no point'} V")
-    print(f"vdd_sweep: wrote {out / 'model_vdd.csv'} and {out / 'model_vdd.png'}")
+    print(f"vdd_sweep: wrote {out / 'model_vdd.csv'}, {out / 'model_vdd.png'} and {out / 'model_split.png'}")
     return 0
 
 
