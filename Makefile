@@ -21,6 +21,7 @@ netlists: $(NETLISTS)
 include rtl/seq.mk
 include layout/layout.mk
 include crossings/crossings.mk
+include modes/modes.mk
 include flow/flow.mk
 include doc/plots/plots.mk
 

@@ -42,7 +42,12 @@ meas tran v_idle find v(xdut.vwlr) at=$&t_idle
 let read = 0
 while read < 8
   let edge_count = read + 7
+  let t_edge = 0
   meas tran t_edge when v(clk)=half rise=$&edge_count
+  if t_edge = 0
+    echo "access: no clock edge for read $&read"
+    quit 1
+  end
   let t_check = t_edge + 9e-9
   let word_bit0 = 1 - (read - 2 * floor(read / 2))
 
@@ -78,9 +83,16 @@ while read < 8
   end
 
   * bitline split and the low bitline at sense enable, every column
+  let t_sae = 0
   meas tran t_sae when v(xdut.sae)=half rise=1 td=$&t_edge
+  if t_sae < t_edge
+    echo "access: SAE did not rise in read $&read"
+    quit 1
+  end
   let column = 0
   while column < 16
+    let v_bl = 0
+    let v_blb = 0
     meas tran v_bl find v(xdut.xarr.bl$&column) at=$&t_sae
     meas tran v_blb find v(xdut.xarr.blb$&column) at=$&t_sae
     let split = abs(v_bl - v_blb) * 1000
