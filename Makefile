@@ -62,8 +62,12 @@ VDD_SWEEP_CORNERS := tt ss_cold ff_hot sf_cold fs_hot
 .PHONY: vdd-sweep vdd-sweep-runs
 vdd-sweep: views build/.python-deps
 	rm -rf build/vdd-sweep
+	@mkdir -p build/vdd-sweep
+	@commit=$$(git rev-parse --short HEAD); \
+	  test -z "$$(git --no-optional-locks status --porcelain)" || commit="$$commit with uncommitted changes"; \
+	  echo "$$commit" > build/vdd-sweep/commit.txt
 	$(MAKE) -j5 vdd-sweep-runs
-	$(PYTHON) -m kumiko.vdd_sweep build/vdd-sweep --out doc --commit "$$(git rev-parse --short HEAD)" \
+	$(PYTHON) -m kumiko.vdd_sweep build/vdd-sweep --out doc --commit "$$(cat build/vdd-sweep/commit.txt)" \
 	  --command "KUMIKO_MODEL_VDDS=$(VDD_SWEEP) signoff sim signoff/kumiko.toml model --corner CORNER"
 
 vdd-sweep-runs: $(VDD_SWEEP_CORNERS:%=build/vdd-sweep/%.log)

@@ -183,8 +183,9 @@ sign-off run that the README names.
      - medium
      - Every figure of the access and write benches is seeded with a value
        that fails its row, and each crossing time is seeded per bit.
-     - Reading of the benches. The run with SAE's node misnamed by hand was
-       not made.
+     - Reading of the benches, and one ``signoff sim`` of ``access`` at tt on
+       commit 6441071 from a scratch copy of the deck with SAE's node renamed:
+       ngspice stopped at the ``t_sae`` measure and the row got no value.
    * - R15
      - Documents named the wrong tightest margin and figures without runs,
        and a test claimed known answers for regression values.
