@@ -132,9 +132,11 @@ high, so CLK can keep running.
 With PD low, the first rising edge (E1) turns on the trickle header segment
 and the rail, the second (E2) the main header segments, and the third (E3)
 releases the clamps, the periphery reset and the isolation, and raises READY.
-The first access is taken at E4, 30 ns after E1. If PD is released just after
-an edge, E1 comes up to 10 ns later, so the first correct read of data written
-before power-down is valid at most 44 ns after PD falls (the limit is 50 ns).
+The first access is taken at E4, 30 ns after E1. With PD released just after a
+rising edge, E1 comes almost a cycle later, and the first correct read of data
+written before power-down is valid 40.8 to 42.5 ns after PD falls over the
+corners (the limit is 50 ns). PD released while CLK is low adds up to one more
+cycle, 46.5 ns at tt.
 
 .. image:: wake.png
    :width: 90%

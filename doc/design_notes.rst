@@ -299,3 +299,16 @@ PD change early in the low phase could reach the OR gate while CLK was low and
 make a false edge (a hold slack of -0.349 ns against PD from the falling edge).
 The tree is now built on the gated clock alone, so the latch and the OR gate
 take the same CLK edge, as in a clock-gating cell.
+
+Pattern run stopped by the sequencer's instance order
+-----------------------------------------------------
+
+The first CI run after the sequencer's netlist moved to Yosys' ``write_spice``
+stopped the pattern bench at ss_cold with a time step too small at 337 ns,
+where the run of the older converter had passed. The two netlists held the
+same 29 instances with the same connections, in reverse order, and nothing
+else in the pattern run had changed, so only ngspice's node numbering differed.
+The script now writes the instances sorted by name, the order of the passing
+run. The pattern bench at ss_cold is close to a numerical edge of the
+simulator, and a change of node order elsewhere can bring this back; a time
+step too small is then a simulation failure to chase, never a pass.

@@ -92,6 +92,7 @@ set lines [split [read $handle] "\n"]
 close $handle
 set result [list "* $top: written by scripts/seq_spice.tcl (Yosys write_spice) from $netlist, do not edit" \
                  "* kit cells are not included" ""]
+set instances {}
 foreach line $lines {
   if {[string match "\\**" $line] || [string trim $line] eq ""} {
     continue
@@ -111,8 +112,15 @@ foreach line $lines {
     if {[lsearch -glob $nodes _NC*] >= 0} {
       error "seq_spice: $name ($cell) has an unconnected pin"
     }
-    set line "X[regsub -all {[^A-Za-z0-9_]} $name _] [join $nodes] $cell"
-  } elseif {![string match -nocase ".subckt *" $line] && ![string match -nocase ".ends *" $line]} {
+    lappend instances "X[regsub -all {[^A-Za-z0-9_]} $name _] [join $nodes] $cell"
+    continue
+  } elseif {[string match -nocase ".ends *" $line]} {
+    # Sort the instances by name. write_spice lists them in reverse, and the
+    # order sets ngspice's node numbering: the pattern bench stopped at
+    # ss_cold with a time step too small on the reversed netlist and ran
+    # through on the same cells in name order.
+    lappend result {*}[lsort -ascii $instances]
+  } elseif {![string match -nocase ".subckt *" $line]} {
     error "seq_spice: unexpected line in the write_spice output: $line"
   }
   lappend result $line
