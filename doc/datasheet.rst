@@ -232,9 +232,10 @@ Electrical characteristics
 All figures are at trim code 2 with a 100 MHz clock, at the five corners of the
 sign-off: tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ff_hot (1.32 V, 85 C),
 sf_cold (1.08 V, -20 C) and fs_hot (1.08 V, 85 C). They come from the whole
-sign-off run of CI on commit 78ffe4b, the same circuit as this page. The
-whole-macro rows simulate the extracted column slice with the rest of the
-macro on its schematics, the bitcell and sense amplifier rows the schematic.
+sign-off run of CI on commit 91df562 (``.ci/run`` in a clean clone), the same
+circuit as this page. The whole-macro rows simulate the extracted column slice
+with the rest of the macro on its schematics, the bitcell and sense amplifier
+rows the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -322,17 +323,43 @@ macro on its schematics, the bitcell and sense amplifier rows the schematic.
      - schematic
    * - Sense offset, sigma of 50 samples (mV)
      - 15
-     - 10.58
-     - 11.13
-     - 9.95
-     - 11.01
-     - 10.62
+     - 10.78
+     - 11.05
+     - 10.32
+     - 10.97
+     - 10.79
      - schematic
+   * - Sense offset, mean of 50 samples (mV)
+     - +/-5
+     - -2.60
+     - -2.73
+     - -2.41
+     - -2.69
+     - -2.62
+     - schematic
+   * - Sense amplifier resolve time (ps)
+     - 200
+     - 53.7
+     - 93.8
+     - 34.7
+     - 76.7
+     - 63.8
+     - schematic
+   * - Model error in the split at sense enable (%)
+     - 10
+     - 4.46
+     - 4.22
+     - 5.58
+     - 5.85
+     - 3.95
+     - model
 
 The read SNM, mean minus 4 sigma at the worst corner, is 178.80 mV (limit
 50 mV), and the write margin 176.23 mV (limit 150 mV). At 1.0 V the read SNM's
 mean minus 4 sigma is 166.74 mV. The minimum operating voltage from the model
-is 0.853 V, at ss_cold.
+is 0.852 V, at ss_cold, in the same run (0.853 V on the finer supply grid of
+the VDD sweep below). At the other corners every supply of the run's grid,
+down to 0.80 V, passes.
 
 Curves
 ------
@@ -380,7 +407,8 @@ The figures below are from the runs of ``make vdd-sweep`` (commit 24d91e3 with
 uncommitted changes in files that the model bench does not use), which run the
 same bench with more supply points. The sigma of the read SNM and of the sense
 offset are set beside the 50-sample sigma of the snm and offset benches at the
-same corner, from the sign-off run of commit 78ffe4b.
+same corner, from the sign-off run of commit 91df562, whose model bench gave
+the same figures at sense enable as the sweep.
 
 .. list-table::
    :header-rows: 1
@@ -434,11 +462,11 @@ same corner, from the sign-off run of commit 78ffe4b.
      - 11.6 / 14.5
      - 10.9 / 13.9
    * - Sense offset sigma, model / offset bench (mV)
-     - 10.5 / 10.6
+     - 10.5 / 10.8
      - 11.4 / 11.1
-     - 9.3 / 10.0
+     - 9.3 / 10.3
      - 10.9 / 11.0
-     - 10.6 / 10.6
+     - 10.6 / 10.8
    * - Minimum operating voltage, model (V)
      - 0.715
      - 0.853
@@ -448,14 +476,15 @@ same corner, from the sign-off run of commit 78ffe4b.
 
 The model's read SNM sigma is about 21% below the 50-sample figure, because it
 counts threshold mismatch alone and the kit's mismatch model also moves width,
-length and mobility. Its sense offset sigma agrees within 7%. A read upset is
-far less likely than a sense failure at every supply of the sweep (the read SNM
-stays above 160 mV), so the minimum operating voltage is set by the split at
-sense enable against the offset. Early in the read, where the split is a few
-tens of millivolts, the model is further off (up to 34% at 0.1 ns at ss_cold),
-because the word line's coupling into the conducting access device lifts BL,
-which the model leaves out. The minimum operating voltage is a prediction of
-the model alone, at 100 MHz with the word line on the rail at code 2. At
-ss_cold, 0.70 and 0.75 V, SAE misses the read phase (which ends 5 ns after the
-edge), and the sweep counts those points as failures. Everywhere else the
-sense margin sets the minimum before timing does.
+length and mobility. Its sense offset sigma agrees within 10% (9.4% below at
+ff_hot, within 3.1% elsewhere). A read upset is far less likely than a sense
+failure at every supply of the sweep (the read SNM stays above 160 mV), so the
+minimum operating voltage is set by the split at sense enable against the
+offset. Early in the read, where the split is a few tens of millivolts, the
+model is further off (up to 34% at 0.1 ns at ss_cold), because the word line's
+coupling into the conducting access device lifts BL, which the model leaves out.
+The minimum operating voltage is a prediction of the model alone, at 100 MHz
+with the word line on the rail at code 2. At ss_cold, 0.70 and 0.75 V, SAE
+misses the read phase (which ends 5 ns after the edge), and the sweep counts
+those points as failures. Everywhere else the sense margin sets the minimum
+before timing does.

@@ -55,6 +55,8 @@ def main(argv):
                         help="benches whose netlist holds the extracted slice, though signoff calls it schematic")
     parser.add_argument("--model", nargs="*", default=[],
                         help="benches whose figures come from the read-failure model")
+    parser.add_argument("--source", nargs="*", default=[], metavar="BENCH=WORDS",
+                        help="words that name the source of a bench's figures, for a command bench that simulates no netlist")
     args = parser.parse_args(argv)
 
     if not args.values.is_file():
@@ -68,6 +70,13 @@ def main(argv):
         bounds.update(rows)
         benches.update(row_benches)
         worst.update(row_worst)
+    named = {}
+    for item in args.source:
+        bench, sep, words = item.partition("=")
+        if not sep or not bench or not words:
+            print(f"results_table: --source takes BENCH=WORDS, not {item!r}", file=sys.stderr)
+            return 1
+        named[bench] = words
     values, sources, units = read_values(args.values)
     if not values:
         print(f"results_table: {args.values} holds no figure", file=sys.stderr)
@@ -85,6 +94,8 @@ def main(argv):
             source = "extracted slice"
         if measured and benches.get(name) in args.model:
             source = "model, against a read of the extracted slice"
+        if measured and benches.get(name) in named:
+            source = named[benches[name]]
         print(f"| {name} | {limit} | {units.get(name, '')} | " + " | ".join(cells) + f" | {source} |")
     print()
     print(f"Figures from {args.run}.")

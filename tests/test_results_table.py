@@ -87,3 +87,19 @@ def test_model_benches_are_marked_model(tmp_path):
     lines = result.stdout.splitlines()
     assert "| agreement | at most 10 | % |  | 4.2 |  |  |  | model, against a read of the extracted slice |" in lines
     assert "| delay | at most 4 | ns | 2 |  |  |  |  | extracted slice |" in lines
+
+
+def test_named_sources_replace_the_netlist_word(tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text('[[spec]]\nname = "failures"\nfigure = "seq_tb.failures"\nmax = 0\n'
+                      '[[spec]]\nname = "slack"\nfigure = "seq_flow.s"\nmin = 0\n')
+    values = tmp_path / "values.csv"
+    values.write_text('row,where,value,unit,netlist\n'
+                      'failures,tt,0,,configured\n'
+                      'slack,tt,0.1,ns,configured\n')
+    result = run(str(values), "--limits", str(limits), "--run", "x", "--source", "seq_tb=RTL in Icarus")
+    assert result.returncode == 0, result.stderr
+    lines = result.stdout.splitlines()
+    assert "| failures | at most 0 |  | 0 |  |  |  |  | RTL in Icarus |" in lines
+    assert "| slack | at least 0 | ns | 0.1 |  |  |  |  | configured |" in lines
+    assert run(str(values), "--limits", str(limits), "--run", "x", "--source", "seq_tb").returncode == 1

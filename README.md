@@ -34,17 +34,21 @@ rows, write driver).
 ## Results
 
 Every figure below is from the whole sign-off run of CI (`.ci/run` in a clean
-clone of commit 78ffe4b, 54 minutes on 8 cores that also ran the
-crossings pass). The column slice is drawn, and every whole-macro bench
-(pattern, access, wake, leak, power, pdentry, write) simulates its extracted
-netlist with the rest of the macro on its schematics and estimated wire, so
-those rows are marked as from the extracted slice. The bitcell, offset and rail
-benches are on the schematic. The read-failure model is not built yet, so no
-figure comes from the model. The table is written by
-`scripts/results_table.py` from that run's `build/signoff/kumiko/spec/values.csv`.
-A mean or sigma row is over 50 fixed-seed mismatch samples at its corner, a
-sampled row without a statistic shows its worst sample, and the mean minus
-4 sigma goals below the table take the worst corner.
+clone of commit 91df562 with an empty HOME, 56 minutes on 8 cores). The column
+slice is drawn, and every whole-macro bench (pattern, access, wake, leak, power,
+pdentry, write) and every block bench of the row (wlrise, precharge, writedrv,
+header) simulates its extracted netlist with the rest of the macro on its
+schematics and estimated wire, so those rows are marked as from the extracted
+slice. The bitcell, offset and rail benches are on the schematic. The model rows
+come from the read-failure model, judged against the model bench's own
+transistor read of the extracted slices, and the sequencer rows from its RTL in
+Icarus and from its gate netlist through the kit's OpenROAD flow. The table is
+written by `scripts/results_table.py` from that run's
+`build/signoff/kumiko/spec/values.csv`. A mean or sigma row is over 50
+fixed-seed mismatch samples at its corner, a sampled row without a statistic
+shows its worst sample, and the mean minus 4 sigma goals below the table take
+the worst corner. The datasheet, `doc/datasheet.rst`, sets out the same figures
+as a user guide.
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot | sf_cold | fs_hot | Source |
 |---|---|---|---|---|---|---|---|---|
@@ -86,15 +90,15 @@ sampled row without a statistic shows its worst sample, and the mean minus
 | wl_rail_startup | at most 10 | mV | 0.051 | 0.1783 | 0.245 | 0.5836 | 0.374 | extracted slice |
 | pd_leakage | at most 4 | uA |  |  | 3.473 |  |  | extracted slice |
 | active_power | at most 0.4 | mW | 0.3465 |  |  |  |  | extracted slice |
-| model_agreement | at most 10 |  |  |  |  |  |  | not measured |
-| vmin_model | at most 1, stretch |  |  |  |  |  |  | not measured |
-| seq_bench | at most 0 |  |  |  |  |  |  | not measured |
-| seq_reset | at most 0 |  |  |  |  |  |  | not measured |
-| seq_route | at most 0 |  |  |  |  |  |  | not measured |
-| seq_setup_slow | at least 0 |  |  |  |  |  |  | not measured |
-| seq_hold_slow | at least 0 |  |  |  |  |  |  | not measured |
-| seq_setup_fast | at least 0 |  |  |  |  |  |  | not measured |
-| seq_hold_fast | at least 0 |  |  |  |  |  |  | not measured |
+| model_agreement | at most 10 | % | 4.456 | 4.218 | 5.583 | 5.845 | 3.951 | model, against a read of the extracted slice |
+| vmin_model | at most 1, stretch | V | 0.8 | 0.852 | 0.8 | 0.8 | 0.8 | model, against a read of the extracted slice |
+| seq_bench | at most 0 |  | 0 |  |  |  |  | sequencer RTL in Icarus |
+| seq_reset | at most 0 |  | 0 |  |  |  |  | sequencer RTL in Icarus |
+| seq_route | at most 0 |  | 0 |  |  |  |  | sequencer in the OpenROAD flow |
+| seq_setup_slow | at least 0 | ns | 0 |  |  |  |  | sequencer in the OpenROAD flow |
+| seq_hold_slow | at least 0 | ns | 0.107 |  |  |  |  | sequencer in the OpenROAD flow |
+| seq_setup_fast | at least 0 | ns | 0 |  |  |  |  | sequencer in the OpenROAD flow |
+| seq_hold_fast | at least 0 | ns | 0.058 |  |  |  |  | sequencer in the OpenROAD flow |
 | pd_entry_write | at most 0 |  | 0 | 0 | 0 | 0 | 0 | extracted slice |
 | cell_write | at most 0 |  | 0 | 0 | 0 | 0 | 0 | extracted slice |
 | write_bitline | at most 100 | mV | 2.127 | 1.13 | 4.288 | 1.156 | 1.631 | extracted slice |
@@ -105,23 +109,32 @@ sampled row without a statistic shows its worst sample, and the mean minus
 | rail_startup_ff_hot | at most 10 | mV |  |  | 1.804 |  |  | schematic |
 | rail_startup_sf_cold | at most 10 | mV |  |  |  | 2.789 |  | schematic |
 | rail_startup_fs_hot | at most 10 | mV |  |  |  |  | 2.729 | schematic |
-| sense_offset_sigma_tt | at most 15 | mV | 10.58 |  |  |  |  | schematic |
-| sense_offset_mean_tt | at least -5, at most 5 | mV | -2.529 |  |  |  |  | schematic |
-| sense_resolve_tt | at most 200 | ps | 62.55 |  |  |  |  | schematic |
-| sense_offset_sigma_ss_cold | at most 15 | mV |  | 11.13 |  |  |  | schematic |
-| sense_offset_mean_ss_cold | at least -5, at most 5 | mV |  | -2.747 |  |  |  | schematic |
-| sense_resolve_ss_cold | at most 200 | ps |  | 109.4 |  |  |  | schematic |
-| sense_offset_sigma_ff_hot | at most 15 | mV |  |  | 9.952 |  |  | schematic |
-| sense_offset_mean_ff_hot | at least -5, at most 5 | mV |  |  | -2.319 |  |  | schematic |
-| sense_resolve_ff_hot | at most 200 | ps |  |  | 39.09 |  |  | schematic |
-| sense_offset_sigma_sf_cold | at most 15 | mV |  |  |  | 11.01 |  | schematic |
-| sense_offset_mean_sf_cold | at least -5, at most 5 | mV |  |  |  | -2.696 |  | schematic |
-| sense_resolve_sf_cold | at most 200 | ps |  |  |  | 88 |  | schematic |
-| sense_offset_sigma_fs_hot | at most 15 | mV |  |  |  |  | 10.62 | schematic |
-| sense_offset_mean_fs_hot | at least -5, at most 5 | mV |  |  |  |  | -2.564 | schematic |
-| sense_resolve_fs_hot | at most 200 | ps |  |  |  |  | 73.78 | schematic |
+| sense_offset_sigma_tt | at most 15 | mV | 10.78 |  |  |  |  | schematic |
+| sense_offset_mean_tt | at least -5, at most 5 | mV | -2.595 |  |  |  |  | schematic |
+| sense_resolve_tt | at most 200 | ps | 53.72 |  |  |  |  | schematic |
+| sense_offset_sigma_ss_cold | at most 15 | mV |  | 11.05 |  |  |  | schematic |
+| sense_offset_mean_ss_cold | at least -5, at most 5 | mV |  | -2.726 |  |  |  | schematic |
+| sense_resolve_ss_cold | at most 200 | ps |  | 93.81 |  |  |  | schematic |
+| sense_offset_sigma_ff_hot | at most 15 | mV |  |  | 10.32 |  |  | schematic |
+| sense_offset_mean_ff_hot | at least -5, at most 5 | mV |  |  | -2.406 |  |  | schematic |
+| sense_resolve_ff_hot | at most 200 | ps |  |  | 34.69 |  |  | schematic |
+| sense_offset_sigma_sf_cold | at most 15 | mV |  |  |  | 10.97 |  | schematic |
+| sense_offset_mean_sf_cold | at least -5, at most 5 | mV |  |  |  | -2.69 |  | schematic |
+| sense_resolve_sf_cold | at most 200 | ps |  |  |  | 76.72 |  | schematic |
+| sense_offset_sigma_fs_hot | at most 15 | mV |  |  |  |  | 10.79 | schematic |
+| sense_offset_mean_fs_hot | at least -5, at most 5 | mV |  |  |  |  | -2.619 | schematic |
+| sense_resolve_fs_hot | at most 200 | ps |  |  |  |  | 63.76 | schematic |
+| seq_gate_setup | at least 0 | ns | 1.579 |  |  |  |  | sequencer in the OpenROAD flow |
+| seq_gate_hold | at least 0 | ns | 0.181 |  |  |  |  | sequencer in the OpenROAD flow |
+| word_line_rise | at most 150 | ps |  | 357.8 |  |  |  | extracted slice |
+| precharge_equalise | at most 20 | mV |  | 0.022 |  |  |  | extracted slice |
+| write_driver_alone | at most 100 | mV |  | 6.029 |  |  |  | extracted slice |
+| header_droop | at most 50 | mV | 29.84 | 22.96 | 35.45 | 24.57 | 25.45 | extracted slice |
+| header_inrush | at most 5 | mA | 0.8544 | 0.5781 | 1.296 | 0.7083 | 0.6596 | extracted slice |
+| header_off_leakage | at most 0.7 | uA |  |  | 0.5238 |  |  | extracted slice |
+| model_agreement_tt | at most 10 | % | 4.456 |  |  |  |  | model, against a read of the extracted slice |
 
-Figures from the CI run of commit 78ffe4b.
+Figures from the CI run of commit 91df562.
 
 | Goal | Limit | Worst corner value |
 |---|---|---|
@@ -129,22 +142,70 @@ Figures from the CI run of commit 78ffe4b.
 | write_margin_m4s_mv, write margin mean minus 4 sigma | at least 150 mV | 176.23 mV |
 | read_snm_1v0_m4s_mv, the stretch goal at 1.0 V | recorded | 166.74 mV |
 
-The drawn slice's own configuration, `signoff/column.toml`, ends in SIGNOFF
-PASS in the same run: zero DRC errors, an LVS match, the column read
-(`column_bitline_dv`) 259.6, 178.0, 332.4, 179.9 and 262.1 mV over tt, ss_cold, ff_hot, sf_cold and
-fs_hot, the worst tie distance 11.68 um (at most 20) and no wide-metal
-violation. Both planted faults of the run are caught: the rail's boost trim
-switches on the wrong bits (`rail_startup_ss_cold`) and a tie row left out of
-the slice (`column_tie_distance`).
+`signoff run signoff/kumiko.toml` ends in SIGNOFF OPEN: 59 of its 60 spec items
+pass, and the one that fails, `word_line_rise`, is the row that stands in
+`signoff/pending` (below). `signoff/column.toml`, the drawn slice's own
+configuration, ends in SIGNOFF PASS in the same run: zero DRC errors, an LVS
+match, the column read (`column_bitline_dv`) 259.6, 178.0, 332.4, 179.9 and
+262.1 mV over tt, ss_cold, ff_hot, sf_cold and fs_hot, the worst tie distance
+11.68 um (at most 20) and no wide-metal violation.
 
-Every locked row that is measured holds with at least 10% of its limit to
-spare. The tightest are active power (0.3465 mW against 0.4 mW at tt, 13%),
-power-down leakage (3.473 uA against 4 uA at ff_hot, 13%) and wake-up
-(42.45 ns against 50 ns at ss_cold, 15%). The access rows are judged over
-eight back-to-back reads after an idle cycle. The rows `model_agreement` and
-`vmin_model` wait for the model, and the sequencer's logic rows wait for its
-Icarus benches and flow. They stand, with every other part not built yet, in
-`signoff/pending`, which CI prints.
+**Read-failure model.** `kumiko/model.py` integrates C_BL dV/dt =
+-I_cell(V_BL, V_WL(t)) from the word line's 50% point to SAE, with the cell
+current tabled from a DC sweep, V_WL(t) and the SAE delay from a run of the row
+driver on the rail into the 16 drawn slices, and C_BL (28.2 to 28.3 fF) from a
+known charge drawn from one extracted slice. At SAE it agrees with the model
+bench's own transistor read within 3.95 to 5.85 % (`model_agreement`, at most
+10). Its split at SAE is 243.5, 148.7, 333.3, 160.5 and 247.5 mV against 233.1,
+142.7, 315.7, 151.7 and 238.1 mV on transistors. Early in the read it is
+further off, +10.6 to +33.8 % 0.1 ns after the word line's 50% point (worst at
+ss_cold, where the split is 12 mV), because it leaves out the word line's
+coupling into the bitline. The minimum operating voltage (`vmin_model`) is
+0.852 V at ss_cold. At the other corners every supply of the run's grid passes,
+so the bench prints the grid's lowest supply, 0.80 V, as an upper bound; the
+VDD sweep (`make vdd-sweep`, recorded in `doc/model_vdd.csv` with its command
+and commit) gives 0.715 V at tt, 0.761 V at sf_cold and 0.70 V or lower at
+ff_hot and fs_hot. The model's spreads come from 10 mV threshold shifts scaled
+by the kit's mismatch coefficients. Its read SNM sigma, 10.8 to 11.6 mV, is
+about 21% below the snm bench's 50-sample sigma (13.66 to 14.55 mV), because it
+counts threshold mismatch alone. Its sense offset sigma, 9.35 to 11.40 mV, is
+within 10% of the offset bench's (10.32 to 11.05 mV), 9.4% below at ff_hot.
+
+**Sequencer.** The self-checking Icarus bench (`seq_tb`, every state and
+transition, DRAIN, RST_N in every state, PD in both clock phases, the clock gate
+in SLEEP) and the reset test (`seq_reset`) report no failure. Through the kit's
+stock OpenROAD flow the sequencer routes with no violation. Setup slack is 0.000
+ns at both corners: the worst setup path runs from PD into the clock gate's hold
+latch, which is open while CLK is high and borrows the time it needs (2.40 ns of
+the 4.82 ns it may at the slow corner), so its slack is zero by construction;
+the latch's output then meets the gate with 1.579 ns to spare. Hold slack is
+0.107 ns slow and 0.058 ns fast, and the clock gate's enable has 1.579 ns of
+setup and 0.181 ns of hold slack, all under a 5% derate.
+
+**Planted faults.** All four planted faults are caught in the same run, each
+a patch that signoff applies to a copy of the project: the rail's boost trim
+switching on the wrong bits fails `rail_startup_ss_cold` (16.68 to 21.34 mV
+over all 50 samples, at most 10); WLS_EN raised at WAKE1 in the sequencer's RTL
+fails `seq_bench` (13872 failed checks); the bitline capacitance divided among
+the 16 cells in the model fails `model_agreement_tt` (432.2 %, at most 10); and
+a tie row left out of the drawn slice fails `column_tie_distance` (23.15 um, at
+most 20).
+
+**Margins.** Every locked row with a nonzero limit holds with at least 10% of
+its limit to spare (the failure counts and the sequencer's slacks are judged
+against zero). The tightest are active power (0.3465 mW against 0.4 mW at tt,
+13%), power-down leakage (3.473 uA against 4 uA at ff_hot, 13%) and wake-up
+(42.45 ns against 50 ns at ss_cold, 15%). The access rows are judged over eight
+back-to-back reads after an idle cycle.
+
+**Open.** One row is unmet: `word_line_rise`, the word line's 10 to 90% rise on
+the read rail into its row, is 357.8 ps at ss_cold against its budget of 150 ps.
+VWLD sags through the rail's read select switch while the row and the copy word
+line charge, and the driver's pMOS has about 0.96 V of gate drive. Three
+recorded attempts (`doc/attempts/`) brought it to 227.3 ps at best, still over
+the budget, and read access meets its limit with 29% to spare at ss_cold, so the
+driver stays at 2 um. The row stands in `signoff/pending`, which CI prints, with
+its best figure.
 
 ## Pins
 
@@ -156,7 +217,7 @@ Icarus benches and flow. They stand, with every other part not built yet, in
 | A[3:0] | input | VDDP | Word address |
 | D[15:0] | input | VDDP | Write data |
 | Q[15:0] | output | VDD | Read data, held until the next read and forced low while the periphery is isolated |
-| PD | input | VDD | Power-down request, sampled at the rising edge. Change it only while CLK is high |
+| PD | input | VDD | Power-down request, sampled at the rising edge. A change while CLK is low is seen one edge later |
 | RST_N | input | VDD | Asynchronous reset of the sequencer, active low. Reset leaves the macro asleep |
 | READY | output | VDD | High when an access presented at the next rising edge will be taken |
 | TRIM[1:0] | input | VDD | Static underdrive step. Code 2 is the signed-off setting |
@@ -169,9 +230,12 @@ VDD VSS.
 The sequencer's clock is held high wherever an edge can't change its state:
 asleep with PD high, and active with PD low. The gate takes its hold term
 through a latch that is open only while CLK is high, so a PD change while CLK
-is low is meant to be safe and to cost one cycle, of wake-up or of entry. The
-sequencer's Icarus bench that will check this is not built yet, and every
-figure here is for PD moved while CLK is high.
+is low is safe and costs one cycle, of wake-up or of entry. The sequencer's Icarus
+bench (`seq_tb`) moves PD in both clock phases, and the mode-change pass on
+transistors (`pd_low_phase` in `doc/modes.rst`, commit 4080586 with
+uncommitted changes) wakes from PD released just after a falling edge in
+46.51 ns at tt. Every signed-off wake-up figure is for PD moved while CLK is
+high.
 
 ## Operation
 
@@ -204,31 +268,43 @@ and every header segment, and holds its own clock high.
 ## Build and test
 
 The project needs the tools of this machine on PATH: ngspice, xschem, Yosys,
-Magic, Netgen, KLayout, and `signoff`, the sign-off command that judges every
-row of the specification, with the IHP SG13G2 kit under `$PDK_ROOT`. Python 3
-with the packages in `requirements.txt` runs the SNM code, the layout rule
-script and their tests.
+Icarus Verilog, the OpenROAD flow scripts (under `$FLOW_HOME`, `/opt/orfs/flow`
+by default), Magic, Netgen, KLayout, and `signoff`, the sign-off command that
+judges every row of the specification, with the IHP SG13G2 kit under
+`$PDK_ROOT`. Python 3 with the packages in `requirements.txt` (numpy, scipy,
+matplotlib, pytest, klayout) runs the read-failure model, the SNM code, the plot and
+table scripts and their tests.
 
 ```
-make        # netlist every view, draw the slice, then run the sign-off
+make        # netlist every view, synthesise the sequencer, draw the slice, then run the sign-off
 make test   # the same views, pytest, then signoff run on each configuration
 ```
 
-`signoff/kumiko.toml` (kind models) judges the macro's rows, and
-`signoff/column.toml` (kind analog) the drawn slice: DRC, LVS, extraction, its
-read and the project's own latch-up and wide-metal rules. Three more targets
-run outside CI: `make layout-png` draws `doc/kumiko_column.png`, and
-`make crossings` and `make review` run the crossings of the specification's
-ranges and the review runs (`doc/crossings.rst`).
+`signoff/kumiko.toml` (kind models) judges the macro's rows, the model and
+the sequencer, and `signoff/column.toml` (kind analog) the drawn slice alone:
+DRC, LVS, extraction, its read and the project's own latch-up and wide-metal
+rules. The last line of each sign-off log is its verdict, and only SIGNOFF PASS
+is signed off. SIGNOFF OPEN means that everything that failed stands in
+`signoff/pending` with its reason.
+
+These targets run outside CI, and their results are committed with the run
+that made them:
+
+| Target | What it runs | Where the result goes |
+|---|---|---|
+| `make vdd-sweep` | the model bench at each corner, VDD 0.70 to 1.32 V | `doc/model_vdd.csv`, `doc/model_vdd.png`, `doc/model_split.png` |
+| `make modes` | the mode changes on transistors | `doc/modes.rst` |
+| `make plots` | the read butterfly and the wake-up waveform | `doc/butterfly.png`, `doc/wake.png` |
+| `make layout-png` | the picture of the drawn slice | `doc/kumiko_column.png` |
+| `make crossings`, `make review` | the crossings of the specification's ranges and the review runs | `doc/crossings.rst` |
+| `make flow` | the sequencer through the kit's OpenROAD flow, as `seq_flow` runs it | `build/flow/` |
 
 `make test` is what CI runs through `.ci/run`, which first installs what it
-uses. On 8 cores the whole CI run of commit 78ffe4b took 54 minutes, over the
-aim of 30, while the machine also ran the crossings pass four runs at a time,
-and a run of commit 0652802 beside the same pass took 49 minutes. The pattern
-bench sets the floor: one run took 30.2 minutes at ss_cold with the drawn slice
-(`minutes = 61` in `signoff/kumiko.toml`). The last line of each sign-off
-log is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
-everything that failed stands in `signoff/pending` with its reason.
+uses. On 8 cores the whole CI run of commit 91df562 took
+56 minutes, over the aim of 30. The pattern bench sets the floor: one run takes
+about 30 minutes at ss_cold with the drawn slice (`minutes = 61` in
+`signoff/kumiko.toml`), and the model bench about 11 minutes a corner, with its
+planted fault running it once more at tt.
 
 ## Layout of the repository
 
@@ -236,12 +312,15 @@ everything that failed stands in `signoff/pending` with its reason.
 |---|---|
 | `xschem/` | Leaf cells with their symbols |
 | `spice/` | Hand-written levels and stdcell netlists, with the script that types out the regular ones |
-| `rtl/` | The sequencer in SystemVerilog and its synthesis rules |
-| `layout/` | Magic script of the column slice, its rule script and its picture |
+| `rtl/` | The sequencer in SystemVerilog, its synthesis rules and its Makefile part |
+| `tb/` | The sequencer's self-checking Icarus bench and its reset test, with their runner |
+| `flow/` | Configuration, constraints and report script of the sequencer's OpenROAD flow |
+| `layout/` | Magic script of the column slice, its rule script and its Makefile part |
+| `scripts/` | Yosys scripts (synthesis, and `write_spice` of the gate netlist), the flow runner, and the writer of the results table |
+| `benches/` | ngspice decks, with the script that writes their stimulus; `benches/model/` holds the model bench's block decks and its transistor read |
+| `kumiko/` | Python: the read-failure model and its command bench, the VDD sweep, and the SNM square |
+| `modes/` | Mode-change decks, their configuration and the writer of their page, run outside CI |
 | `crossings/` | Configuration and decks of the crossings, run outside CI |
-| `scripts/` | Synthesis script, the converter of the gate netlist to SPICE, and the writer of the results table |
-| `benches/` | ngspice decks, with the script that writes their stimulus |
-| `kumiko/` | Python measurement code (the SNM square) |
-| `tests/` | pytest, with its cases |
-| `signoff/` | Sign-off configuration, the copied limits and the pending list |
-| `doc/` | Design review, design notes, crossings and the slice's picture |
+| `tests/` | pytest, with its cases and the planted faults (patches applied to a copy) |
+| `signoff/` | Sign-off configurations, the copied limits and the pending list |
+| `doc/` | Datasheet, design review, design notes, attempt records, mode changes, crossings, plots and the scripts that draw them |
