@@ -64,9 +64,8 @@ def read_figures(text, names, what):
     return found
 
 
-def device_sizes(netlist, subckt):
-    """Width and length in um of every MOS of one subcircuit, by instance name."""
-    sizes = {}
+def subckt_lines(netlist, subckt):
+    """Words of each element line inside one subcircuit of a netlist."""
     inside = False
     for line in netlist.splitlines():
         words = line.split()
@@ -78,7 +77,15 @@ def device_sizes(netlist, subckt):
         if words[0].lower() == ".ends":
             inside = False
             continue
-        if inside and words[0][0] in "xX" and any(w.startswith("sg13_lv_") for w in words):
+        if inside:
+            yield words
+
+
+def device_sizes(netlist, subckt):
+    """Width and length in um of every MOS of one subcircuit, by instance name."""
+    sizes = {}
+    for words in subckt_lines(netlist, subckt):
+        if words[0][0] in "xX" and any(w.startswith("sg13_lv_") for w in words):
             values = dict(w.split("=", 1) for w in words if "=" in w)
             try:
                 sizes[words[0].lower()] = (to_um(values["w"]), to_um(values["l"]))
@@ -99,21 +106,9 @@ def to_um(value):
 
 def node_capacitance(netlist, subckt, node):
     """Sum of the capacitors of one subcircuit that touch a node, in F."""
-    total = 0.0
-    inside = False
-    for line in netlist.splitlines():
-        words = line.split()
-        if not words:
-            continue
-        if words[0].lower() == ".subckt":
-            inside = len(words) > 1 and words[1] == subckt
-            continue
-        if words[0].lower() == ".ends":
-            inside = False
-            continue
-        if inside and words[0][0] in "cC" and node in words[1:3]:
-            total += spice_number(words[3])
-    return total
+    values = [spice_number(words[3]) for words in subckt_lines(netlist, subckt)
+              if words[0][0] in "cC" and node in words[1:3]]
+    return sum(values, 0.0)
 
 
 def spice_number(text):
