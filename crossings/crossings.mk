@@ -10,8 +10,9 @@ CROSSING_BENCHES += $(if $(shell grep -s '^deck = "benches/rail.sp"' signoff/kum
 CROSSING_SAMPLED := snm wm offset
 
 CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(CROSSING_CORNERS:%=$(bench)-%)) $(CROSSING_HOT:%=leak-%)
-REVIEW_RUNS := leak_trim0-ff_hot leak_trim1-ff_hot leak_trim3-ff_hot wake_early-tt wake_early-ss_cold power-ss_cold
-VARIANTS := $(addprefix crossings/,leak_trim0.sp leak_trim1.sp leak_trim3.sp wake_early.sp) \
+REVIEW_RUNS := leak_trim0-ff_hot leak_trim1-ff_hot leak_trim3-ff_hot wake_early-tt wake_early-ss_cold power-ss_cold \
+	wake-tt wake-ss_cold wake_slow_rail-tt wake_slow_rail-ss_cold
+VARIANTS := $(addprefix crossings/,leak_trim0.sp leak_trim1.sp leak_trim3.sp wake_early.sp wake_slow_rail.sp kumiko_sram_slow_rail.spice) \
 	$(addprefix crossings/stim/,leak_trim0.inc leak_trim1.inc leak_trim3.inc wake_early.inc)
 
 crossing_bench = $(firstword $(subst -, ,$*))
@@ -38,7 +39,7 @@ build/crossings/commit.txt:
 	  echo "$$commit" > $@
 
 # variant decks and stimulus, committed with their script
-$(VARIANTS) &: crossings/variants.py benches/stimulus.py benches/leak.sp benches/wake.sp
+$(VARIANTS) &: crossings/variants.py benches/stimulus.py benches/leak.sp benches/wake.sp spice/kumiko_sram.spice
 	$(PYTHON) crossings/variants.py
 
 # One run with one ngspice thread. Its exit status goes into the log, so that a
