@@ -138,11 +138,46 @@ them alone, and ``make crossings`` runs them with the rest.
    * - ``power``
      - ss_cold
      - active power at the slow corner, where CI runs it at tt alone
+   * - ``wake_slow_rail``, beside ``wake``
+     - tt, ss_cold
+     - the wake bench's rail error with the rail's settling constant about
+       tripled (two more of the rail's 2 pF decaps on VWLR), which must move
+       the figure
 
 ``crossings/variants.py`` writes their decks (``crossings/*.sp``) and stimulus
 (``crossings/stim/*.inc``) from ``benches/leak.sp``, ``benches/wake.sp`` and the
 recipes of ``benches/stimulus.py``, changing only the trim sources or the PD
-source. The decks include the same levels as the benches that they vary.
+source. The decks include the same levels as the benches that they vary, except
+``wake_slow_rail``, which includes ``crossings/kumiko_sram_slow_rail.spice``, the
+macro's top level written by the same script with the two extra decaps, in
+place of ``spice/kumiko_sram.spice``.
+
+The slow-rail run was made on commit 7891cb9 with a clean tree, with ``make
+crossings-runs RUNS="wake-tt wake-ss_cold wake_slow_rail-tt
+wake_slow_rail-ss_cold"`` (four runs at a time, "4 runs, 0 with a failure or a
+missed row"). It has no row of its own; its figures are set beside the wake
+bench's at the same corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ``rail_error_mv``, wake
+     - ``rail_error_mv``, wake_slow_rail
+     - ``t_wake_ns``, wake / wake_slow_rail
+   * - tt
+     - 0.051
+     - 0.515
+     - 41.299 / 41.293
+   * - ss_cold
+     - 0.178
+     - 1.011
+     - 42.446 / 42.436
+
+The figure grows ten times at tt and six times at ss_cold, so the bench sees a
+rail that has not settled by the launching edge, and the first read is still
+correct in both runs. The wake boost leaves so much margin that a rail three
+times as slow stays about 9 mV inside the 10 mV limit.
 
 Second pass
 -----------
@@ -171,7 +206,7 @@ table is ``build/crossings/table.rst``. The worst figures of each bench:
      - sigma at most 15 mV
    * - ``rail``
      - worst sample 5.41 mV at fs_cold
-     - every sample at most 10 mV
+     - every sample at most 10 mV in this pass (7 mV since, which it meets)
    * - ``write``
      - zero bitline 5.74 mV at ff_hot_low, word line fall to precharge
        252.5 ps at ff_cold, no write error

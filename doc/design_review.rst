@@ -85,8 +85,10 @@ sign-off run that the README names.
      - medium
      - VWLR is sampled at the clock edge that launches the first read, against
        the same point of a read ten cycles later.
-     - ``wake`` at every corner (``rail_error_mv``). The run with three times
-       the settling constant is pending.
+     - ``wake`` at every corner (``rail_error_mv``), and the review run
+       ``wake_slow_rail`` (the rail's decap tripled) beside ``wake`` at tt
+       and ss_cold on commit 7891cb9: 0.051 to 0.515 mV and 0.178 to
+       1.011 mV (the crossings page).
    * - R8
      - The precharge after a write recharges 16 bitlines through a 64 um
        header, 90 to 170 mV of VDDP droop.
@@ -104,7 +106,7 @@ sign-off run that the README names.
      - The hold term of the OR gate passes a latch that is transparent only
        while CLK is high, so it can't move while CLK is low. A PD change in
        the low phase is then safe and costs one cycle of wake-up, and the
-       datasheet asks for PD to change only while CLK is high.
+       datasheet says so.
      - ``seq_tb`` (``seq_bench``): PD rising and falling in both clock phases,
        with every edge of the gated clock checked against CLK, on the RTL and
        on the synthesised netlist. ``seq_flow`` times the clock-gating setup
@@ -175,8 +177,9 @@ sign-off run that the README names.
      - high
      - A copy of the divider five times as strong runs from E1 to about 6 ns
        after WLS_EN, so the static bleed does not grow.
-     - ``rail``, 50 samples at each corner (``rail_startup_samples``), and
-       ``wake`` at every corner (``wl_rail_startup``).
+     - ``rail``, 50 samples at each corner, every sample at most 7 mV
+       (``rail_startup_tt`` and the rows of the other corners), and ``wake``
+       at every corner (``wl_rail_startup``).
    * - R14
      - The access bench seeded its split with a passing 1e6 and kept the last
        crossing time from bit to bit.
