@@ -93,7 +93,9 @@ sign-off run that the README names.
      - The precharge after a write recharges 16 bitlines through a 64 um
        header, 90 to 170 mV of VDDP droop.
      - medium
-     - Main header segments of 50 um each and a slowed PCHB falling edge.
+     - Main header segments of 50 um each. The plan's slowed PCHB falling
+       edge was not built: PCHB falls in 79 to 138 ps from a ``buf_4``, and
+       the droop meets its budget without it (the design notes).
      - ``power`` at tt printing ``vddp_min_mv``, the same bench at ss_cold in
        the first crossings pass (1049.9 mV), and ``header`` at every corner
        (``header_droop``, the precharge of 16 bitlines from 0 V after a
