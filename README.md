@@ -34,7 +34,7 @@ rows, write driver).
 ## Results
 
 Every figure below is from the whole sign-off run of CI (`.ci/run` in a clean
-clone of commit 91df562 with an empty HOME, 56 minutes on 8 cores). The column
+clone of commit ba0d8b3 with an empty HOME, 59 minutes on 8 cores). The column
 slice is drawn, and every whole-macro bench (pattern, access, wake, leak, power,
 pdentry, write) and every block bench of the row (wlrise, precharge, writedrv,
 header) simulates its extracted netlist with the rest of the macro on its
@@ -104,11 +104,11 @@ as a user guide.
 | write_bitline | at most 100 | mV | 2.127 | 1.13 | 4.288 | 1.156 | 1.631 | extracted slice |
 | write_end_order | at least 0 | ps | 378.8 | 615.2 | 262.7 | 465.6 | 490.6 | extracted slice |
 | write_word_line_peak | at most 20 | mV | 0.076 | 0.176 | 0.073 | 0.191 | 0.044 | extracted slice |
-| rail_startup_tt | at most 10 | mV | 2.739 |  |  |  |  | schematic |
-| rail_startup_ss_cold | at most 10 | mV |  | 2.646 |  |  |  | schematic |
-| rail_startup_ff_hot | at most 10 | mV |  |  | 1.804 |  |  | schematic |
-| rail_startup_sf_cold | at most 10 | mV |  |  |  | 2.789 |  | schematic |
-| rail_startup_fs_hot | at most 10 | mV |  |  |  |  | 2.729 | schematic |
+| rail_startup_tt | at most 7 | mV | 2.739 |  |  |  |  | schematic |
+| rail_startup_ss_cold | at most 7 | mV |  | 2.646 |  |  |  | schematic |
+| rail_startup_ff_hot | at most 7 | mV |  |  | 1.804 |  |  | schematic |
+| rail_startup_sf_cold | at most 7 | mV |  |  |  | 2.789 |  | schematic |
+| rail_startup_fs_hot | at most 7 | mV |  |  |  |  | 2.729 | schematic |
 | sense_offset_sigma_tt | at most 15 | mV | 10.78 |  |  |  |  | schematic |
 | sense_offset_mean_tt | at least -5, at most 5 | mV | -2.595 |  |  |  |  | schematic |
 | sense_resolve_tt | at most 200 | ps | 53.72 |  |  |  |  | schematic |
@@ -134,7 +134,7 @@ as a user guide.
 | header_off_leakage | at most 0.7 | uA |  |  | 0.5238 |  |  | extracted slice |
 | model_agreement_tt | at most 10 | % | 4.456 |  |  |  |  | model, against a read of the extracted slice |
 
-Figures from the CI run of commit 91df562.
+Figures from the CI run of commit ba0d8b3.
 
 | Goal | Limit | Worst corner value |
 |---|---|---|
@@ -185,7 +185,7 @@ setup and 0.181 ns of hold slack, all under a 5% derate.
 **Planted faults.** All four planted faults are caught in the same run, each
 a patch that signoff applies to a copy of the project: the rail's boost trim
 switching on the wrong bits fails `rail_startup_ss_cold` (16.68 to 21.34 mV
-over all 50 samples, at most 10); WLS_EN raised at WAKE1 in the sequencer's RTL
+over all 50 samples, at most 7); WLS_EN raised at WAKE1 in the sequencer's RTL
 fails `seq_bench` (13872 failed checks); the bitline capacitance divided among
 the 16 cells in the model fails `model_agreement_tt` (432.2 %, at most 10); and
 a tie row left out of the drawn slice fails `column_tie_distance` (23.15 um, at
@@ -300,8 +300,8 @@ that made them:
 | `make flow` | the sequencer through the kit's OpenROAD flow, as `seq_flow` runs it | `build/flow/` |
 
 `make test` is what CI runs through `.ci/run`, which first installs what it
-uses. On 8 cores the whole CI run of commit 91df562 took
-56 minutes, over the aim of 30. The pattern bench sets the floor: one run takes
+uses. On 8 cores the whole CI run of commit ba0d8b3 took
+59 minutes, over the aim of 30. The pattern bench sets the floor: one run takes
 about 30 minutes at ss_cold with the drawn slice (`minutes = 61` in
 `signoff/kumiko.toml`), and the model bench about 11 minutes a corner, with its
 planted fault running it once more at tt.
