@@ -98,9 +98,11 @@ def sleep_ic(pd_start, vddp_discharged=True, q_start=0):
     return lines
 
 
-def write_file(name, title, lines):
-    path = STIM / name
-    path.write_text(BANNER.format(title=title) + "\n".join(lines) + "\n")
+def write_file(name, title, lines, folder=STIM, banner=BANNER):
+    """Write one stimulus file under its banner; the mode and review scripts pass their own."""
+    folder.mkdir(exist_ok=True)
+    path = folder / name
+    path.write_text(banner.format(title=title) + "\n".join(lines) + "\n")
     print(f"wrote {path.relative_to(HERE.parent)}")
 
 

@@ -7,32 +7,12 @@ import re
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from kumiko.simlog import EXIT, GOOD_STATUS, ROW, Garbled, figure_items, missed_rows  # noqa: E402
+
 # figures that the benches print for a row carry their unit or "errors" in the name
 FIGURE_NAME = re.compile(r"^\w+_(mv|v|ps|ns|ua|ma|mw|pct)$|^\w*errors$")
-NUMBER = r"-?[0-9.]+(?:e[-+]?[0-9]+)?"
-# a measure that a bench's may_fail lets fail is printed as none
-# several prints in one run give a range, and mismatch samples add their sigma
-FIGURE = re.compile(rf"^(\w+)=({NUMBER}|none)(?:\.\.({NUMBER})(?:\(sigma ({NUMBER})\))?)?$", re.IGNORECASE)
-ROW = re.compile(r"^row (?P<name>[^,]+), (?P<status>[^:]+): (?P<rest>.*)$")
 ROW_VALUE = re.compile(r"^(?P<value>\S+)(?: (?P<unit>[^(\s]+))? \((?P<limit>[^)]*)\) at (?P<where>.+)$")
-EXIT = re.compile(r"^exit status (\d+)$")
-GOOD_STATUS = ("met", "measured")
-
-
-class Garbled(Exception):
-    pass
-
-
-def parse_figures(body):
-    """Figures of one printed line, or None where the line reports a failure."""
-    figures = []
-    for item in body.split(", "):
-        match = FIGURE.match(item.strip())
-        if not match:
-            return None
-        name, least, greatest, sigma = match.groups()
-        figures.append((name, least, greatest, sigma))
-    return figures
 
 
 def parse_log(path):
@@ -61,7 +41,7 @@ def parse_log(path):
         elif line.startswith(prefix) and ": " in line:
             head, _, body = line.partition(": ")
             condition = " ".join(word for word in head[len(prefix):].split() if word != "mismatch")
-            figures = parse_figures(body)
+            figures = figure_items(body)
             if figures is None:
                 run["failures"].append(f"{condition} {body}".strip())
             else:
@@ -127,7 +107,7 @@ def table_lines(runs):
 
 
 def faults(run):
-    missed = [row["name"] for row in run["rows"] if not row["status"].startswith(GOOD_STATUS)]
+    missed = missed_rows(run)
     return run["failures"] + [f"row {name} {run['crossing']}" for name in missed] + \
         ([f"exit status {run['status']}"] if run["status"] else [])
 

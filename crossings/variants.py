@@ -2,6 +2,7 @@
 """Review variants of the macro benches: stimulus and decks under crossings/."""
 
 import sys
+from functools import partial
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
@@ -49,11 +50,8 @@ def replace_source(lines, name, new_line):
     return lines
 
 
-def write_stimulus(name, title, lines):
-    STIM.mkdir(exist_ok=True)
-    path = STIM / name
-    path.write_text(BANNER.format(title=title) + "\n".join(lines) + "\n")
-    print(f"wrote {path.relative_to(ROOT)}")
+# bound to the writer itself, which recipe_lines swaps out only while it runs a recipe
+write_stimulus = partial(stimulus.write_file, folder=STIM, banner=BANNER)
 
 
 def swap_include(lines, old, new, where):

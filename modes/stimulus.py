@@ -2,6 +2,7 @@
 """Stimulus for the mode-change benches."""
 
 import sys
+from functools import partial
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
@@ -37,10 +38,7 @@ def controls(pd_changes, pd_start, reset_changes=()):
     return lines
 
 
-def write_file(name, title, lines):
-    path = STIM / name
-    path.write_text(BANNER.format(title=title) + "\n".join(lines) + "\n")
-    print(f"wrote {path.relative_to(ROOT)}")
+write_file = partial(stimulus.write_file, folder=STIM, banner=BANNER)
 
 
 def cells():
