@@ -232,7 +232,7 @@ Electrical characteristics
 All figures are at trim code 2 with a 100 MHz clock, at the five corners of the
 sign-off: tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ff_hot (1.32 V, 85 C),
 sf_cold (1.08 V, -20 C) and fs_hot (1.08 V, 85 C). They come from the whole
-sign-off run of CI on commit ba0d8b3 (``.ci/run`` in a clean clone), the same
+sign-off run of CI on commit c7c4762 (``.ci/run`` in a clean clone), the same
 circuit as this page. The whole-macro rows simulate the extracted column slice
 with the rest of the macro on its schematics, the bitcell and sense amplifier
 rows the schematic.
@@ -407,7 +407,7 @@ The figures below are from the runs of ``make vdd-sweep`` (commit 24d91e3 with
 uncommitted changes in files that the model bench does not use), which run the
 same bench with more supply points. The sigma of the read SNM and of the sense
 offset are set beside the 50-sample sigma of the snm and offset benches at the
-same corner, from the sign-off run of commit ba0d8b3, whose model bench gave
+same corner, from the sign-off run of commit c7c4762, whose model bench gave
 the same figures at sense enable as the sweep.
 
 .. list-table::

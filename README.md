@@ -34,7 +34,7 @@ rows, write driver).
 ## Results
 
 Every figure below is from the whole sign-off run of CI (`.ci/run` in a clean
-clone of commit ba0d8b3 with an empty HOME, 59 minutes on 8 cores). The column
+clone of commit c7c4762 with an empty HOME, 62 minutes on 8 cores). The column
 slice is drawn, and every whole-macro bench (pattern, access, wake, leak, power,
 pdentry, write) and every block bench of the row (wlrise, precharge, writedrv,
 header) simulates its extracted netlist with the rest of the macro on its
@@ -134,7 +134,7 @@ as a user guide.
 | header_off_leakage | at most 0.7 | uA |  |  | 0.5238 |  |  | extracted slice |
 | model_agreement_tt | at most 10 | % | 4.456 |  |  |  |  | model, against a read of the extracted slice |
 
-Figures from the CI run of commit ba0d8b3.
+Figures from the CI run of commit c7c4762.
 
 | Goal | Limit | Worst corner value |
 |---|---|---|
@@ -300,8 +300,8 @@ that made them:
 | `make flow` | the sequencer through the kit's OpenROAD flow, as `seq_flow` runs it | `build/flow/` |
 
 `make test` is what CI runs through `.ci/run`, which first installs what it
-uses. On 8 cores the whole CI run of commit ba0d8b3 took
-59 minutes, over the aim of 30. The pattern bench sets the floor: one run takes
+uses. On 8 cores the whole CI run of commit c7c4762 took
+62 minutes, over the aim of 30. The pattern bench sets the floor: one run takes
 about 30 minutes at ss_cold with the drawn slice (`minutes = 61` in
 `signoff/kumiko.toml`), and the model bench about 11 minutes a corner, with its
 planted fault running it once more at tt.
