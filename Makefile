@@ -7,7 +7,7 @@ XSCHEM := PDK=ihp-sg13g2 XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/xschem xschem -q -x 
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 GENERATED := spice/kumiko_column.spice spice/kumiko_array.spice spice/kumiko_decoder.spice
-STIMULUS := $(addprefix benches/stim/,harness.inc pattern.inc access.inc power.inc pdentry.inc wake.inc leak.inc column.inc)
+STIMULUS := $(addprefix benches/stim/,harness.inc pattern.inc pattern_inverse.inc access.inc power.inc pdentry.inc wake.inc leak.inc column.inc)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 

@@ -9,7 +9,7 @@
 .include benches/stim/harness.inc
 .include benches/stim/leak.inc
 
-.options klu method=gear
+.options klu method=gear reltol=1e-4
 .save v(vdd) v(vdd_macro) v(xdut.vddp)
 
 .control

@@ -13,23 +13,26 @@
 .save v(vdd) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(ready)
 
 .control
-tran 0.1n 680n 0 0.1n
+tran 0.1n 370n 0 0.1n
 
-* reads: edges 19 to 49 in steps of 2 hold the checkerboard, edges 51 to 66 its inverse
+* checkerboard written over its inverse
+let written = 0
+
+* reads: edge 18 holds word 15's preload, edges 20 to 35 words 15 down to 0 as written
 meas tran supply find v(vdd) at=1n
 let half = supply / 2
 let errors = 0
 let checked = 0
-let address = 0
-while address < 32
-  if address < 16
-    let k = 19 + 2 * address
-    let a = address
-    let inverse = 0
+let read = 0
+while read < 17
+  if read < 1
+    let k = 18
+    let a = 15
+    let inverse = 1 - written
   else
-    let k = 51 + address - 16
-    let a = address - 16
-    let inverse = 1
+    let k = 19 + read
+    let a = 16 - read
+    let inverse = written
   end
   let t = 5n + k * 10n + 9n
   let bit = 0
@@ -52,7 +55,7 @@ while address < 32
     let checked = checked + 1
     let bit = bit + 1
   end
-  let address = address + 1
+  let read = read + 1
 end
 echo bits_checked = $&checked
 echo bit_errors = $&errors

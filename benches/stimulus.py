@@ -86,10 +86,11 @@ def sleep_ic(pd_start, vddp_discharged=True, q_start=0):
     """.ic of the storage nodes that reset leaves undefined, and of VDDP.
 
     The operating point would otherwise put these latches at their metastable
-    point, and their later fall off it stalls the transient.
+    point, and their later fall off it stalls the transient. RST_N is low at the
+    start, which clears the clock-gate latch whatever pd_start is, so its node
+    starts at 0 to agree with the reset.
     """
-    hold = "{vdd}" if pd_start else "0"
-    lines = [f".ic v(xdut.xseq.xhold_latch.qint)={hold}"]
+    lines = [".ic v(xdut.xseq.xhold_latch.qint)=0"]
     for bit in range(BITS):
         level = "{vdd}" if (q_start >> bit) & 1 else "0"
         lines.append(f".ic v(xdut.xout.xo{bit}.lq)={level}")
@@ -106,18 +107,33 @@ def write_file(name, title, lines, folder=STIM, banner=BANNER):
     print(f"wrote {path.relative_to(HERE.parent)}")
 
 
-def pattern():
-    # checkerboard into every word, then read each word and write its inverse, then read every word
-    cycles = [(True, a, checkerboard(a)) for a in range(WORDS)]
-    for a in range(WORDS):
-        cycles.append((False, a, 0))
-        cycles.append((True, a, checkerboard(a) ^ 0xFFFF))
-    cycles += [(False, a, 0) for a in range(WORDS)]
-    assert len(cycles) == 64
-    # start every word at the inverse of its first write, so that a lost write reads wrong
-    words = {a: checkerboard(a) ^ 0xFFFF for a in range(WORDS)}
+def pattern_cycles(data):
+    """Accesses and preload of a bench that writes data(address) over its inverse in every word."""
+    last = WORDS - 1
+    cycles = [(True, a, data(a)) for a in range(last)]
+    # Word 15 is read before its own write. A decoder that aliases it onto an
+    # earlier word then returns that word's new data in place of the preload,
+    # which the read-back alone can't see, since aliased words hold the same value.
+    cycles += [(False, last, 0), (True, last, data(last))]
+    # read back from word 15 down, so that every bit of Q changes from one read to the next
+    cycles += [(False, a, 0) for a in reversed(range(WORDS))]
+    words = {a: data(a) ^ 0xFFFF for a in range(WORDS)}
+    return cycles, words
+
+
+def pattern_words(name, data):
+    cycles, words = pattern_cycles(data)
+    assert len(cycles) == 33
     lines = control_sources([], 0) + access_sources(cycles, 3) + cell_ic(words) + sleep_ic(0)
-    write_file("pattern.inc", "pattern: 64 accesses from edge 3, PD low", lines)
+    write_file(f"{name}.inc", f"{name}: {len(cycles)} accesses from edge 3, PD low", lines)
+
+
+def pattern():
+    pattern_words("pattern", checkerboard)
+
+
+def pattern_inverse():
+    pattern_words("pattern_inverse", lambda address: checkerboard(address) ^ 0xFFFF)
 
 
 def access():
@@ -156,13 +172,15 @@ def pdentry():
 
 
 def wake():
-    # asleep from the start; PD released just after edge 2, first read at edge 6
+    # Release PD just after the falling edge that follows edge 2, the worst phase:
+    # the clock-gate latch passes it at edge 3, so E1 is edge 4 and the first read
+    # is taken at E3, edge 6.
     words = {a: checkerboard(a) for a in range(WORDS)}
     words[9] = 0x5A3C
     cycles = [None, None, None, (False, 9, 0)] + [None] * 9 + [(False, 9, 0)]
-    release = edge(2) + 0.5
+    release = edge(2) + PERIOD / 2 + 0.5
     lines = control_sources([(release, 0)], 1) + access_sources(cycles, 3) + cell_ic(words) + sleep_ic(1)
-    write_file("wake.inc", "wake: PD released at edge 2 + 0.5 ns, reads at edges 6 and 16", lines)
+    write_file("wake.inc", "wake: PD released 0.5 ns after the falling edge that follows edge 2, reads at edges 6 and 16", lines)
 
 
 def leak():
@@ -206,7 +224,7 @@ def harness():
 
 def main():
     STIM.mkdir(exist_ok=True)
-    for make in (harness, pattern, access, power, pdentry, wake, leak, column):
+    for make in (harness, pattern, pattern_inverse, access, power, pdentry, wake, leak, column):
         make()
 
 

@@ -10,10 +10,10 @@ CROSSING_BENCHES += $(if $(shell grep -s '^deck = "benches/rail.sp"' signoff/kum
 CROSSING_SAMPLED := snm wm offset
 
 CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(CROSSING_CORNERS:%=$(bench)-%)) $(CROSSING_HOT:%=leak-%)
-REVIEW_RUNS := leak_trim0-ff_hot leak_trim1-ff_hot leak_trim3-ff_hot wake_early-tt wake_early-ss_cold power-ss_cold \
+REVIEW_RUNS := leak_clk_stopped-tt leak_clk_stopped-ff_hot leak-tt leak-ff_hot leak_trim0-ff_hot leak_trim1-ff_hot leak_trim3-ff_hot wake_early-tt wake_early-ss_cold power-ss_cold \
 	wake-tt wake-ss_cold wake_slow_rail-tt wake_slow_rail-ss_cold
-VARIANTS := $(addprefix crossings/,leak_trim0.sp leak_trim1.sp leak_trim3.sp wake_early.sp wake_slow_rail.sp kumiko_sram_slow_rail.spice) \
-	$(addprefix crossings/stim/,leak_trim0.inc leak_trim1.inc leak_trim3.inc wake_early.inc)
+VARIANTS := $(addprefix crossings/,leak_clk_stopped.sp leak_trim0.sp leak_trim1.sp leak_trim3.sp wake_early.sp wake_slow_rail.sp kumiko_sram_slow_rail.spice) \
+	$(addprefix crossings/stim/,leak_clk_stopped.inc leak_trim0.inc leak_trim1.inc leak_trim3.inc wake_early.inc)
 
 crossing_bench = $(firstword $(subst -, ,$*))
 crossing_corner = $(word 2,$(subst -, ,$*))

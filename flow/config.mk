@@ -23,9 +23,11 @@ export PLACE_DENSITY = 0.60
 export MAKE_TRACKS = $(FLOW_SOURCE)/make_tracks.tcl
 
 # Clock tree within the kit's fanout limit of 8, on the gated clock alone.
-# CLK itself stays unbuffered, so that the latch and the OR gate of the clock
-# gate take the same edge. A tree on CLK delays the latch to match the state
-# flops, and the latch then stays open after the OR gate's A input has fallen.
+# CLK itself stays unbuffered, so that the latch's AND gate and the OR gate of
+# the clock gate take the same edge. A tree on CLK delays the latch to match
+# the state flops, and the latch then stays open long after the OR gate's A
+# input has fallen. The AND gate's own delay is covered by the latch's hold
+# check against PD launched at the falling edge.
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets \
@@ -39,6 +41,8 @@ export SLOW_LIB_FILES = $(KIT_LIB)/sg13g2_stdcell_slow_1p08V_125C.lib
 export FAST_LIB_FILES = $(KIT_LIB)/sg13g2_stdcell_fast_1p32V_m40C.lib
 export CORNERS = slow fast
 export HOLD_SLACK_MARGIN = 0.1
+export PRE_CTS_TCL = $(FLOW_SOURCE)/gating_checks.tcl
+export PRE_GLOBAL_ROUTE_TCL = $(FLOW_SOURCE)/gating_checks.tcl
 
 # Route
 export FASTROUTE_TCL = $(FLOW_SOURCE)/fastroute.tcl

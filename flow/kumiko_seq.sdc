@@ -28,6 +28,14 @@ set_input_delay -clock CLK -clock_fall -min 0.0 -add_delay [get_ports PD]
 # only while CLK is high, which the latch in front of it ensures.
 set_clock_gating_check -low -setup 0.1 -hold 0.1 [get_cells clock_gate]
 
+# The AND gate in front of the latch takes no gating check. Its enable moves
+# inside the high phase by design. It falls once the latch holds 1, so the
+# latch closes itself, and it rises when PD falls, so the latch opens again.
+# Either move only changes the latch's open window while CLK holds the OR gate
+# high, so the OR gate's own check covers the gated clock. Left inferred, the
+# check fails by half a period and hold repair puts a chain of delay cells on PD.
+set_disable_inferred_clock_gating [get_cells clock_input]
+
 # OpenSTA pairs this gate's hold check with the rising edge one period before
 # the latch launches, which leaves a whole period of slack. Move it onto the
 # launching edge itself, where the latch opening races CLK rising at A.

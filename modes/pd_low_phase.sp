@@ -11,7 +11,7 @@
 .include modes/stim/pd_low_phase.inc
 
 .param trim_code = 2
-.options klu method=gear
+.options klu method=gear reltol=1e-4
 .save v(vdd) v(clk) v(pd) v(ready) v(xdut.vddp)
 + v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 

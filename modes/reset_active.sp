@@ -11,12 +11,12 @@
 .include modes/stim/reset_active.inc
 
 .param trim_code = 2
-.options klu method=gear
+.options klu method=gear reltol=1e-4
 .save v(vdd) v(clk) v(rst_n) v(ready) v(xdut.vddp) v(xdut.prst_n) v(xdut.xarr.wl3) v(xdut.xarr.wl12)
 + v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 
 .control
-tran 0.1n 95n 0 0.1n
+tran 0.1n 85n 0 0.1n
 
 meas tran supply find v(vdd) at=1n
 let half = supply / 2
@@ -32,7 +32,7 @@ let wl_fall_ns = 1e6
 let prst_fall_ns = 1e6
 let wl_at_reset_mv = 0
 
-* check word 12 (0x639C) read at edge 3 and word 3 (0x9C63) read at edge 8, one nanosecond
+* check word 12 (0x639C) read at edge 3 and word 3 (0x9C63) read at edge 7, one nanosecond
 * before the next edge, and Q while RST_N is low
 let wrong = 0
 let high = 0
@@ -45,7 +45,7 @@ while bit < 16
   let level_second = -1
   meas tran level_first find v(q$&bit) at=44n
   meas tran level_reset find v(q$&bit) at=47.5n
-  meas tran level_second find v(q$&bit) at=94n
+  meas tran level_second find v(q$&bit) at=84n
   if level_first < -0.5 or level_reset < -0.5 or level_second < -0.5
     echo "reset_active: no sample of q$&bit"
     quit 1
@@ -65,7 +65,7 @@ while bit < 16
   let bit = bit + 1
 end
 
-* time READY falling with RST_N and rising again at E3
+* time READY falling with RST_N and rising again at E2
 let t_reset = -1
 let t_fall = -1
 let t_rise = -1
@@ -117,7 +117,7 @@ while address < 16
     set column = $&bit
     let want = floor(word / 2^bit) - 2 * floor(word / 2^(bit + 1))
     let level = -1
-    meas tran level find v(xdut.xarr.xcol{$column}.q{$row}) at=94.5n
+    meas tran level find v(xdut.xarr.xcol{$column}.q{$row}) at=84.5n
     if level < -0.5
       echo "reset_active: no sample of word $&address bit $&bit"
       quit 1

@@ -6,14 +6,13 @@ module seq_reset;
 
   localparam logic [9:0] SLEEP  = 10'b1111_1_0_0_0_0_0;
   localparam logic [9:0] WAKE1  = 10'b1110_1_0_1_0_0_0;
-  localparam logic [9:0] WAKE2  = 10'b0000_1_0_1_0_0_0;
   localparam logic [9:0] ACTIVE = 10'b0000_0_1_1_1_1_1;
   localparam logic [9:0] DRAIN  = 10'b0000_0_1_1_1_1_0;
 
   // Copies 0 to 3 start from power-up, copy 4 walks the states
   localparam int COPIES = 5;
   localparam int WALKER = 4;
-  localparam int CASES = 4 + 10;
+  localparam int CASES = 4 + 8;
 
   logic CLK = 0;
   logic [COPIES-1:0] PD = '1;
@@ -75,7 +74,6 @@ module seq_reset;
     case (state)
       SLEEP: return "SLEEP";
       WAKE1: return "WAKE1";
-      WAKE2: return "WAKE2";
       ACTIVE: return "ACTIVE";
       DRAIN: return "DRAIN";
       default: return $sformatf("%b", state);
@@ -95,12 +93,9 @@ module seq_reset;
       @(posedge CLK) #2;
       if (state != WAKE1) begin
         @(posedge CLK) #2;
-        if (state != WAKE2) begin
+        if (state != ACTIVE) begin
+          PD[WALKER] = 1;
           @(posedge CLK) #2;
-          if (state != ACTIVE) begin
-            PD[WALKER] = 1;
-            @(posedge CLK) #2;
-          end
         end
       end
     end
@@ -112,9 +107,9 @@ module seq_reset;
   endtask
 
   initial begin
-    logic [9:0] states [0:4];
+    logic [9:0] states [0:3];
     integer index;
-    states = '{SLEEP, WAKE1, WAKE2, ACTIVE, DRAIN};
+    states = '{SLEEP, WAKE1, ACTIVE, DRAIN};
     for (int copy = 0; copy < COPIES; copy++)
       case_of[copy] = -1;
     for (index = 0; index < CASES; index++)
@@ -149,7 +144,7 @@ module seq_reset;
       case_of[copy] = -1;
 
     // Reset entered from every state, in either clock phase
-    for (index = 0; index < 5; index++)
+    for (index = 0; index < 4; index++)
       for (int phase = 0; phase < 2; phase++) begin
         if (phase)
           case_name[4 + 2*index + phase] = $sformatf("reset in %s, CLK high", state_name(states[index]));

@@ -7,7 +7,6 @@ module seq_tb;
   // State words of the architecture table, {HDR_N, CLAMP, PRST_N, RAIL_EN, WLS_EN, ISO_N, READY}
   localparam logic [9:0] SLEEP  = 10'b1111_1_0_0_0_0_0;
   localparam logic [9:0] WAKE1  = 10'b1110_1_0_1_0_0_0;
-  localparam logic [9:0] WAKE2  = 10'b0000_1_0_1_0_0_0;
   localparam logic [9:0] ACTIVE = 10'b0000_0_1_1_1_1_1;
   localparam logic [9:0] DRAIN  = 10'b0000_0_1_1_1_1_0;
 
@@ -38,23 +37,24 @@ module seq_tb;
   logic edge_pending = 0;
 
   // Edge and access records
-  realtime rise_time = -1.0, fall_time = -1.0, reset_time = -1.0;
+  realtime rise_time = -1.0, fall_time = -1.0, reset_time = -1.0, access_start = -1.0;
   integer gated_rises = 0, rises_before = 0;
   logic access_open = 0;
   logic access_in_drain = 0;
-  integer accesses = 0, drain_accesses = 0;
+  logic sleep_held = 0;
+  integer accesses = 0, drain_accesses = 0, quiet_rises = 0;
 
   // Coverage bins
-  integer arcs [0:4][0:1];
-  integer held [0:4];
-  integer pd_moves [0:4][0:1][0:1];
-  integer resets [0:4][0:1];
+  integer arcs [0:3][0:1];
+  integer held [0:3];
+  integer pd_moves [0:3][0:1][0:1];
+  integer resets [0:3][0:1];
+  integer releases [0:1][0:1];
 
   function automatic string state_name(input logic [9:0] state);
     case (state)
       SLEEP: return "SLEEP";
       WAKE1: return "WAKE1";
-      WAKE2: return "WAKE2";
       ACTIVE: return "ACTIVE";
       DRAIN: return "DRAIN";
       default: return $sformatf("%b", state);
@@ -65,17 +65,15 @@ module seq_tb;
     case (state)
       SLEEP: return 0;
       WAKE1: return 1;
-      WAKE2: return 2;
-      ACTIVE: return 3;
-      default: return 4;
+      ACTIVE: return 2;
+      default: return 3;
     endcase
   endfunction
 
   function automatic logic [9:0] successor(input logic [9:0] state, input logic pd);
     case (state)
       SLEEP: return pd ? SLEEP : WAKE1;
-      WAKE1: return pd ? SLEEP : WAKE2;
-      WAKE2: return pd ? SLEEP : ACTIVE;
+      WAKE1: return pd ? SLEEP : ACTIVE;
       ACTIVE: return pd ? DRAIN : ACTIVE;
       default: return SLEEP;
     endcase
@@ -104,9 +102,15 @@ module seq_tb;
         fail("false rising edge on the gated clock while CLK is steady");
     end
 
+  // Clearing the latch may lower the gated clock at reset, but nothing else may
   always @(negedge dut.gated_clock)
-    if (gate_known && $realtime != fall_time)
+    if (gate_known && $realtime != fall_time && $realtime != reset_time)
       fail("runt: the gated clock fell while CLK is steady");
+
+  // Asleep with PD high, CLK must stop at the first gate
+  always @(dut.clock_in or dut.gated_clock)
+    if (sleep_held)
+      fail($sformatf("clock_in %b, gated clock %b toggled asleep with PD high", dut.clock_in, dut.gated_clock));
 
   // Check that the outputs move only at a CLK rising edge or at reset
   always @(word)
@@ -139,7 +143,9 @@ module seq_tb;
   endtask
 
   task automatic clock_fall();
-    model_hold = holding(model, PD);
+    // the latch closes on the hold term, or stays cleared while RST_N is low
+    model_hold = RST_N && holding(model, PD);
+    sleep_held = model_hold && model == SLEEP;
     gate_known = 1;
     fall_time = $realtime;
     CLK = 0;
@@ -156,8 +162,12 @@ module seq_tb;
       if (access_in_drain)
         drain_accesses++;
     end
+    else if (RST_N && ready_before === 1'b1)
+      access_start = $realtime;
     access_open = RST_N && ready_before === 1'b1;
 
+    if (sleep_held)
+      quiet_rises++;
     previous = model;
     edge_expected = RST_N && gate_known && !model_hold;
     if (RST_N && gate_known) begin
@@ -179,16 +189,27 @@ module seq_tb;
   task automatic move_pd(input logic level);
     if (level !== PD && RST_N && gate_known)
       pd_moves[state_index(model)][level][CLK]++;
+    if (level !== PD)
+      sleep_held = 0;
     PD = level;
   endtask
 
+  // RST_N clears the state flops and the clock-gate latch
   task automatic assert_reset();
     if (RST_N && gate_known)
       resets[state_index(model)][CLK]++;
     reset_time = $realtime;
     access_open = 0;
+    sleep_held = 0;
     model = SLEEP;
+    model_hold = 0;
     RST_N = 0;
+  endtask
+
+  task automatic release_reset();
+    if (!RST_N && gate_known)
+      releases[PD][CLK]++;
+    RST_N = 1;
   endtask
 
   // One clock period, from half a nanosecond after a rising edge to half a
@@ -210,7 +231,7 @@ module seq_tb;
         if (tick == reset_at)
           assert_reset();
         if (tick == release_at)
-          RST_N = 1;
+          release_reset();
       end
       #0.5 compare();
     end
@@ -239,9 +260,6 @@ module seq_tb;
     if (state == WAKE1)
       return;
     cycle();
-    if (state == WAKE2)
-      return;
-    cycle();
     if (state == ACTIVE)
       return;
     cycle(.pd_at(2), .pd_level(1));
@@ -255,11 +273,27 @@ module seq_tb;
       fail($sformatf("%s: %0d state clock edges while the gate should hold", where, gated_rises - first));
   endtask
 
+  // A wake-up from its first edge E1: READY at E2, the first access taken at E3
+  task automatic expect_wake(input string where);
+    realtime first_edge;
+    first_edge = rise_time;
+    expect_state(WAKE1, $sformatf("E1 %s", where));
+    cycle();
+    expect_state(ACTIVE, $sformatf("E2 %s", where));
+    if (rise_time - first_edge != 10.0)
+      fail($sformatf("%s: READY %0.1f ns after E1, expected 10", where, rise_time - first_edge));
+    cycle();
+    if (!access_open || access_start != first_edge + 20.0)
+      fail($sformatf("%s: first access at %0.1f ns, expected E3 at %0.1f ns", where, access_start,
+                     first_edge + 20.0));
+  endtask
+
   // Directed cases
   task automatic directed();
-    realtime first_edge, ready_edge;
     integer phase;
-    logic [9:0] states [0:4];
+    logic [9:0] states [0:3];
+    integer reset_ticks [0:4], release_ticks [0:4];
+    string reset_names [0:4];
 
     $display("seq_tb: reset and hold in SLEEP");
     cycles(2);
@@ -270,15 +304,7 @@ module seq_tb;
 
     $display("seq_tb: wake-up with PD falling while CLK is high");
     cycle(.pd_at(2), .pd_level(0));
-    first_edge = rise_time;
-    expect_state(WAKE1, "E1");
-    cycle();
-    expect_state(WAKE2, "E2");
-    cycle();
-    expect_state(ACTIVE, "E3");
-    ready_edge = rise_time;
-    if (ready_edge - first_edge != 20.0)
-      fail($sformatf("READY %0.1f ns after E1, expected 20 so that E4 is E1 + 30 ns", ready_edge - first_edge));
+    expect_wake("with PD falling while CLK is high");
     count_gated_edges(5, "ACTIVE with PD low");
     expect_state(ACTIVE, "ACTIVE with PD low");
 
@@ -293,11 +319,7 @@ module seq_tb;
     cycle(.pd_at(7), .pd_level(0));
     expect_state(SLEEP, "first edge after PD fell in the low phase");
     cycle();
-    expect_state(WAKE1, "E1 one cycle late");
-    cycle();
-    expect_state(WAKE2, "E2 one cycle late");
-    cycle();
-    expect_state(ACTIVE, "E3 one cycle late");
+    expect_wake("one cycle late");
 
     $display("seq_tb: power-down with PD rising while CLK is low");
     cycles(2);
@@ -328,30 +350,49 @@ module seq_tb;
     $display("seq_tb: wake-up abandoned");
     reach(WAKE1);
     cycle(.pd_at(2), .pd_level(1));
-    expect_state(SLEEP, "PD high in WAKE1");
-    reach(WAKE2);
+    expect_state(SLEEP, "PD rising in the high phase of WAKE1");
+    reach(WAKE1);
     cycle(.pd_at(7), .pd_level(1));
-    expect_state(SLEEP, "PD high in WAKE2");
+    expect_state(SLEEP, "PD rising in the low phase of WAKE1");
     reach(WAKE1);
     cycle(.pd_at(7), .pd_level(1), .pd_back(9));
-    expect_state(WAKE2, "PD high pulse in the low phase of WAKE1");
+    expect_state(ACTIVE, "PD high pulse in the low phase of WAKE1");
 
     $display("seq_tb: DRAIN left with PD low");
     reach(DRAIN);
     cycle(.pd_at(2), .pd_level(0));
     expect_state(SLEEP, "DRAIN with PD low");
     cycle();
-    expect_state(WAKE1, "SLEEP entered with PD low");
+    expect_wake("from SLEEP entered with PD low");
 
     $display("seq_tb: reset in every state, in both clock phases");
-    states = '{SLEEP, WAKE1, WAKE2, ACTIVE, DRAIN};
-    for (int index = 0; index < 5; index++)
+    states = '{SLEEP, WAKE1, ACTIVE, DRAIN};
+    for (int index = 0; index < 4; index++)
       for (phase = 0; phase < 2; phase++) begin
         reach(states[index]);
         cycle(.reset_at(phase ? 2 : 7));
         expect_state(SLEEP, $sformatf("reset in %s", state_name(states[index])));
         cycle(.pd_at(1), .pd_level(1), .release_at(3));
         count_gated_edges(2, $sformatf("SLEEP after reset in %s", state_name(states[index])));
+      end
+
+    // Ticks of RST_N falling and rising; a release tick below the reset tick is in the next cycle
+    reset_ticks = '{2, 2, 6, 7, 7};
+    release_ticks = '{4, 7, 8, 3, 7};
+    reset_names = '{"high to high", "high to low", "within one low phase", "low to the next high",
+                     "low to the next low"};
+
+    $display("seq_tb: release of RST_N with PD low in every phase, E1 at the first rising edge");
+    for (int index = 0; index < 4; index++)
+      for (int timing = 0; timing < 5; timing++) begin
+        reach(states[index]);
+        if (release_ticks[timing] > reset_ticks[timing])
+          cycle(.pd_at(1), .pd_level(0), .reset_at(reset_ticks[timing]), .release_at(release_ticks[timing]));
+        else begin
+          cycle(.pd_at(1), .pd_level(0), .reset_at(reset_ticks[timing]));
+          cycle(.release_at(release_ticks[timing]));
+        end
+        expect_wake($sformatf("after reset in %s, %s", state_name(states[index]), reset_names[timing]));
       end
   endtask
 
@@ -394,11 +435,11 @@ module seq_tb;
 
   // Every bin of the coverage must be hit
   task automatic check_coverage();
-    logic [9:0] states [0:4];
+    logic [9:0] states [0:3];
     integer missing;
-    states = '{SLEEP, WAKE1, WAKE2, ACTIVE, DRAIN};
+    states = '{SLEEP, WAKE1, ACTIVE, DRAIN};
     missing = 0;
-    for (int index = 0; index < 5; index++) begin
+    for (int index = 0; index < 4; index++) begin
       for (int level = 0; level < 2; level++) begin
         if (arcs[index][level] == 0) begin
           fail($sformatf("not covered: edge seen in %s with PD %0d", state_name(states[index]), level));
@@ -416,20 +457,26 @@ module seq_tb;
           end
       end
     end
-    if (held[0] == 0 || held[3] == 0) begin
-      fail("not covered: edges held in SLEEP and in ACTIVE");
+    for (int level = 0; level < 2; level++)
+      for (int phase = 0; phase < 2; phase++)
+        if (releases[level][phase] == 0) begin
+          fail($sformatf("not covered: RST_N released with PD %0d and CLK %0d", level, phase));
+          missing++;
+        end
+    if (held[0] == 0 || held[2] == 0 || quiet_rises == 0) begin
+      fail("not covered: edges held in SLEEP and in ACTIVE, and CLK stopped at the first gate");
       missing++;
     end
     if (drain_accesses == 0) begin
       fail("not covered: an access completed in DRAIN");
       missing++;
     end
-    $display("seq_tb: coverage %0d bins missing, %0d accesses, %0d of them in DRAIN, %0d and %0d edges held in SLEEP and ACTIVE",
-             missing, accesses, drain_accesses, held[0], held[3]);
+    $display("seq_tb: coverage %0d bins missing, %0d accesses, %0d of them in DRAIN, %0d and %0d edges held in SLEEP and ACTIVE, %0d CLK edges stopped at the first gate",
+             missing, accesses, drain_accesses, held[0], held[2], quiet_rises);
   endtask
 
   initial begin
-    for (int index = 0; index < 5; index++) begin
+    for (int index = 0; index < 4; index++) begin
       held[index] = 0;
       for (int level = 0; level < 2; level++) begin
         arcs[index][level] = 0;
@@ -438,6 +485,9 @@ module seq_tb;
           pd_moves[index][level][phase] = 0;
       end
     end
+    for (int level = 0; level < 2; level++)
+      for (int phase = 0; phase < 2; phase++)
+        releases[level][phase] = 0;
 
     // power up in reset with PD high; the first rising edge starts the cycles
     reset_time = 0.0;

@@ -55,6 +55,42 @@ def test_fault_is_counted():
     assert "expected WAKE1" in result.stdout
 
 
+def mutant(name, old, new):
+    """A copy of the RTL with one instance changed, in its own folder."""
+    folder = WORK / name
+    shutil.rmtree(folder, ignore_errors=True)
+    folder.mkdir(parents=True)
+    text = (ROOT / "rtl" / "kumiko_seq.sv").read_text()
+    assert text.count(old) == 1, f"{old!r} not found once in the RTL"
+    source = folder / "kumiko_seq.sv"
+    source.write_text(text.replace(old, new))
+    return source
+
+
+def test_latch_left_uncleared_fails():
+    source = mutant("uncleared_source", ".RESET_B(RST_N)", ".RESET_B(1'b1)")
+    result = run_bench("seq_tb", "uncleared", "--source", str(source))
+    assert result.returncode == 0
+    assert figure(result, "failures") > 0
+
+
+def test_clock_running_asleep_fails():
+    source = mutant("running_source", ".A(CLK), .B(clock_enable)", ".A(CLK), .B(1'b1)")
+    result = run_bench("seq_tb", "running", "--source", str(source))
+    assert result.returncode == 0
+    assert figure(result, "failures") > 0
+    assert "toggled asleep with PD high" in result.stdout
+
+
+def test_or_gate_behind_the_first_gate_fails():
+    # clearing the latch while asleep then lets the gated clock dip and rise again
+    source = mutant("or_behind_source", ".X(gated_clock), .A(CLK)", ".X(gated_clock), .A(clock_in)")
+    result = run_bench("seq_tb", "or_behind", "--source", str(source))
+    assert result.returncode == 0
+    assert figure(result, "failures") > 0
+    assert "false rising edge" in result.stdout
+
+
 def test_garbled_design_fails():
     result = run_bench("seq_tb", "garbled", "--source", "tests/cases/seq_garbled.sv")
     assert result.returncode != 0

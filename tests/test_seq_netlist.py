@@ -119,10 +119,25 @@ def test_hold_latch_reachable(sequencer):
     _, instances = sequencer
     latches = [fields for fields in instances if fields[0] == "Xhold_latch"]
     assert len(latches) == 1, "no instance Xhold_latch for the benches' .ic"
-    pins, body = kit_cells()["sg13g2_dlhq_1"]
-    assert latches[0][-1] == "sg13g2_dlhq_1"
-    assert latches[0][1 + pins.index("GATE")] == "CLK"
+    pins, body = kit_cells()["sg13g2_dlhrq_1"]
+    assert latches[0][-1] == "sg13g2_dlhrq_1"
+    assert latches[0][1 + pins.index("GATE")] == "clock_in"
+    assert latches[0][1 + pins.index("RESET_B")] == "RST_N"
     assert re.search(r"\bqint\b", body), "the kit latch has no node qint"
+
+
+def test_clock_stops_at_the_first_gates(sequencer):
+    # CLK may drive only the AND gate in front of the latch and the OR gate
+    _, instances = sequencer
+    cells = kit_cells()
+    loads = sorted((fields[0], fields[-1], cells[fields[-1]][0][index])
+                   for fields in instances for index, node in enumerate(fields[1:-1]) if node == "CLK")
+    assert loads == [("Xclock_gate", "sg13g2_or2_1", "A"), ("Xclock_input", "sg13g2_and2_1", "A")]
+    named = {fields[0]: fields for fields in instances}
+    assert named["Xclock_input"][1:3] == ["clock_in", "CLK"]
+    assert named["Xclock_block"][-1] == "sg13g2_nand3_1"
+    assert named["Xclock_block"][1:5] == ["clock_enable", "HDR_N0", "hold_latched", "PD"]
+    assert named["Xclock_input"][3] == "clock_enable"
 
 
 def test_missing_netlist_fails():
