@@ -28,10 +28,12 @@ let t_access_ns = 1e6
 let dv_se_mv = 0
 let vbl_low_mv = 0
 let rail_droop_mv = 1e6
+let rail_dip_mv = 1e6
 let t_worst = 0
 let dv_least = 1e6
 let low_least = 1e6
 let droop_most = 0
+let dip_most = 0
 
 * rail before the reads, at the idle edge 5
 meas tran t_idle when v(clk)=half rise=6
@@ -82,6 +84,14 @@ while read < 8
     let droop_most = (v_idle - v_launch) * 1000
   end
 
+  * rail's dip as this read's word line rises, up to the falling clock
+  let t_fall = t_edge + 5e-9
+  let v_dip = -10
+  meas tran v_dip min v(xdut.vwlr) from=$&t_edge to=$&t_fall
+  if (v_launch - v_dip) * 1000 > dip_most
+    let dip_most = (v_launch - v_dip) * 1000
+  end
+
   * bitline split and the low bitline at sense enable, every column
   let t_sae = 0
   meas tran t_sae when v(xdut.sae)=half rise=1 td=$&t_edge
@@ -115,9 +125,11 @@ let t_access_ns = t_worst * 1e9
 let dv_se_mv = dv_least
 let vbl_low_mv = low_least
 let rail_droop_mv = droop_most
+let rail_dip_mv = dip_most
 print t_access_ns
 print dv_se_mv
 print vbl_low_mv
 print rail_droop_mv
+print rail_dip_mv
 .endc
 .end

@@ -15,40 +15,72 @@ rtrim1 trim1 vdd 1k
 rtrim0 trim0 0 1k
 rwrite write 0 1k
 
-* decoder gates and row drivers: row 0 selected, the others held off
+* decoder gates with their buffers and row drivers: row 0 selected, the others held off
 xtie hi vdd 0 sg13g2_tiehi
 xtielo lo vdd 0 sg13g2_tielo
-xgate0 wlb0 hi hi wlen wlcut_n vdd 0 sg13g2_nand4_1
+xgate0 selb0 hi hi wlen wlcut_n vdd 0 sg13g2_nand4_1
+xgbuf0 sel0 selb0 vdd 0 sg13g2_inv_2
+xgdrv0 wlb0 sel0 vdd 0 sg13g2_inv_4
 xdrv0 wlb0 wl0 vwld vdd 0 kumiko_wldrv
-xgate1 wlb1 lo hi wlen wlcut_n vdd 0 sg13g2_nand4_1
+xgate1 selb1 lo hi wlen wlcut_n vdd 0 sg13g2_nand4_1
+xgbuf1 sel1 selb1 vdd 0 sg13g2_inv_2
+xgdrv1 wlb1 sel1 vdd 0 sg13g2_inv_4
 xdrv1 wlb1 wl1 vwld vdd 0 kumiko_wldrv
-xgate2 wlb2 lo hi wlen wlcut_n vdd 0 sg13g2_nand4_1
+xgate2 selb2 lo hi wlen wlcut_n vdd 0 sg13g2_nand4_1
+xgbuf2 sel2 selb2 vdd 0 sg13g2_inv_2
+xgdrv2 wlb2 sel2 vdd 0 sg13g2_inv_4
 xdrv2 wlb2 wl2 vwld vdd 0 kumiko_wldrv
-xgate3 wlb3 lo hi wlen wlcut_n vdd 0 sg13g2_nand4_1
+xgate3 selb3 lo hi wlen wlcut_n vdd 0 sg13g2_nand4_1
+xgbuf3 sel3 selb3 vdd 0 sg13g2_inv_2
+xgdrv3 wlb3 sel3 vdd 0 sg13g2_inv_4
 xdrv3 wlb3 wl3 vwld vdd 0 kumiko_wldrv
-xgate4 wlb4 lo hi wlen wlcut_n vdd 0 sg13g2_nand4_1
+xgate4 selb4 lo hi wlen wlcut_n vdd 0 sg13g2_nand4_1
+xgbuf4 sel4 selb4 vdd 0 sg13g2_inv_2
+xgdrv4 wlb4 sel4 vdd 0 sg13g2_inv_4
 xdrv4 wlb4 wl4 vwld vdd 0 kumiko_wldrv
-xgate5 wlb5 lo hi wlen wlcut_n vdd 0 sg13g2_nand4_1
+xgate5 selb5 lo hi wlen wlcut_n vdd 0 sg13g2_nand4_1
+xgbuf5 sel5 selb5 vdd 0 sg13g2_inv_2
+xgdrv5 wlb5 sel5 vdd 0 sg13g2_inv_4
 xdrv5 wlb5 wl5 vwld vdd 0 kumiko_wldrv
-xgate6 wlb6 lo hi wlen wlcut_n vdd 0 sg13g2_nand4_1
+xgate6 selb6 lo hi wlen wlcut_n vdd 0 sg13g2_nand4_1
+xgbuf6 sel6 selb6 vdd 0 sg13g2_inv_2
+xgdrv6 wlb6 sel6 vdd 0 sg13g2_inv_4
 xdrv6 wlb6 wl6 vwld vdd 0 kumiko_wldrv
-xgate7 wlb7 lo hi wlen wlcut_n vdd 0 sg13g2_nand4_1
+xgate7 selb7 lo hi wlen wlcut_n vdd 0 sg13g2_nand4_1
+xgbuf7 sel7 selb7 vdd 0 sg13g2_inv_2
+xgdrv7 wlb7 sel7 vdd 0 sg13g2_inv_4
 xdrv7 wlb7 wl7 vwld vdd 0 kumiko_wldrv
-xgate8 wlb8 lo hi wlen wlcut_n vdd 0 sg13g2_nand4_1
+xgate8 selb8 lo hi wlen wlcut_n vdd 0 sg13g2_nand4_1
+xgbuf8 sel8 selb8 vdd 0 sg13g2_inv_2
+xgdrv8 wlb8 sel8 vdd 0 sg13g2_inv_4
 xdrv8 wlb8 wl8 vwld vdd 0 kumiko_wldrv
-xgate9 wlb9 lo hi wlen wlcut_n vdd 0 sg13g2_nand4_1
+xgate9 selb9 lo hi wlen wlcut_n vdd 0 sg13g2_nand4_1
+xgbuf9 sel9 selb9 vdd 0 sg13g2_inv_2
+xgdrv9 wlb9 sel9 vdd 0 sg13g2_inv_4
 xdrv9 wlb9 wl9 vwld vdd 0 kumiko_wldrv
-xgate10 wlb10 lo hi wlen wlcut_n vdd 0 sg13g2_nand4_1
+xgate10 selb10 lo hi wlen wlcut_n vdd 0 sg13g2_nand4_1
+xgbuf10 sel10 selb10 vdd 0 sg13g2_inv_2
+xgdrv10 wlb10 sel10 vdd 0 sg13g2_inv_4
 xdrv10 wlb10 wl10 vwld vdd 0 kumiko_wldrv
-xgate11 wlb11 lo hi wlen wlcut_n vdd 0 sg13g2_nand4_1
+xgate11 selb11 lo hi wlen wlcut_n vdd 0 sg13g2_nand4_1
+xgbuf11 sel11 selb11 vdd 0 sg13g2_inv_2
+xgdrv11 wlb11 sel11 vdd 0 sg13g2_inv_4
 xdrv11 wlb11 wl11 vwld vdd 0 kumiko_wldrv
-xgate12 wlb12 lo hi wlen wlcut_n vdd 0 sg13g2_nand4_1
+xgate12 selb12 lo hi wlen wlcut_n vdd 0 sg13g2_nand4_1
+xgbuf12 sel12 selb12 vdd 0 sg13g2_inv_2
+xgdrv12 wlb12 sel12 vdd 0 sg13g2_inv_4
 xdrv12 wlb12 wl12 vwld vdd 0 kumiko_wldrv
-xgate13 wlb13 lo hi wlen wlcut_n vdd 0 sg13g2_nand4_1
+xgate13 selb13 lo hi wlen wlcut_n vdd 0 sg13g2_nand4_1
+xgbuf13 sel13 selb13 vdd 0 sg13g2_inv_2
+xgdrv13 wlb13 sel13 vdd 0 sg13g2_inv_4
 xdrv13 wlb13 wl13 vwld vdd 0 kumiko_wldrv
-xgate14 wlb14 lo hi wlen wlcut_n vdd 0 sg13g2_nand4_1
+xgate14 selb14 lo hi wlen wlcut_n vdd 0 sg13g2_nand4_1
+xgbuf14 sel14 selb14 vdd 0 sg13g2_inv_2
+xgdrv14 wlb14 sel14 vdd 0 sg13g2_inv_4
 xdrv14 wlb14 wl14 vwld vdd 0 kumiko_wldrv
-xgate15 wlb15 lo hi wlen wlcut_n vdd 0 sg13g2_nand4_1
+xgate15 selb15 lo hi wlen wlcut_n vdd 0 sg13g2_nand4_1
+xgbuf15 sel15 selb15 vdd 0 sg13g2_inv_2
+xgdrv15 wlb15 sel15 vdd 0 sg13g2_inv_4
 xdrv15 wlb15 wl15 vwld vdd 0 kumiko_wldrv
 
 * read phase and its gates as the control has them, from a clock through 200 ohm

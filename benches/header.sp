@@ -1,5 +1,8 @@
 Header inrush at wake-up, droop at the precharge after a write, off leakage
 .include spice/kumiko_column.spice
+.include spice/kumiko_ctrl.spice
+.include spice/kumiko_decoder.spice
+.include spice/kumiko_sedelay.spice
 
 vdd vdd 0 {vdd}
 
@@ -22,85 +25,152 @@ xinv2 hdr_n2 seg vdd 0 sg13g2_inv_1
 xinv3 hdr_n3 seg vdd 0 sg13g2_inv_1
 
 * the 16 drawn slices on VDDP, cells on VDD, word lines off
-xcol0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pchb 0 wde din dinb out0 outb0 bl0 blb0 vddp vdd 0 kumiko_column
-xcol1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pchb 0 wde din dinb out1 outb1 bl1 blb1 vddp vdd 0 kumiko_column
-xcol2 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pchb 0 wde din dinb out2 outb2 bl2 blb2 vddp vdd 0 kumiko_column
-xcol3 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pchb 0 wde din dinb out3 outb3 bl3 blb3 vddp vdd 0 kumiko_column
-xcol4 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pchb 0 wde din dinb out4 outb4 bl4 blb4 vddp vdd 0 kumiko_column
-xcol5 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pchb 0 wde din dinb out5 outb5 bl5 blb5 vddp vdd 0 kumiko_column
-xcol6 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pchb 0 wde din dinb out6 outb6 bl6 blb6 vddp vdd 0 kumiko_column
-xcol7 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pchb 0 wde din dinb out7 outb7 bl7 blb7 vddp vdd 0 kumiko_column
-xcol8 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pchb 0 wde din dinb out8 outb8 bl8 blb8 vddp vdd 0 kumiko_column
-xcol9 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pchb 0 wde din dinb out9 outb9 bl9 blb9 vddp vdd 0 kumiko_column
-xcol10 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pchb 0 wde din dinb out10 outb10 bl10 blb10 vddp vdd 0 kumiko_column
-xcol11 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pchb 0 wde din dinb out11 outb11 bl11 blb11 vddp vdd 0 kumiko_column
-xcol12 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pchb 0 wde din dinb out12 outb12 bl12 blb12 vddp vdd 0 kumiko_column
-xcol13 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pchb 0 wde din dinb out13 outb13 bl13 blb13 vddp vdd 0 kumiko_column
-xcol14 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pchb 0 wde din dinb out14 outb14 bl14 blb14 vddp vdd 0 kumiko_column
-xcol15 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pchb 0 wde din dinb out15 outb15 bl15 blb15 vddp vdd 0 kumiko_column
+xcol0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pchb sae wde din0 dinb0 out0 outb0 bl0 blb0 vddp vdd 0 kumiko_column
+xcol1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pchb sae wde din1 dinb1 out1 outb1 bl1 blb1 vddp vdd 0 kumiko_column
+xcol2 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pchb sae wde din2 dinb2 out2 outb2 bl2 blb2 vddp vdd 0 kumiko_column
+xcol3 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pchb sae wde din3 dinb3 out3 outb3 bl3 blb3 vddp vdd 0 kumiko_column
+xcol4 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pchb sae wde din4 dinb4 out4 outb4 bl4 blb4 vddp vdd 0 kumiko_column
+xcol5 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pchb sae wde din5 dinb5 out5 outb5 bl5 blb5 vddp vdd 0 kumiko_column
+xcol6 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pchb sae wde din6 dinb6 out6 outb6 bl6 blb6 vddp vdd 0 kumiko_column
+xcol7 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pchb sae wde din7 dinb7 out7 outb7 bl7 blb7 vddp vdd 0 kumiko_column
+xcol8 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pchb sae wde din8 dinb8 out8 outb8 bl8 blb8 vddp vdd 0 kumiko_column
+xcol9 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pchb sae wde din9 dinb9 out9 outb9 bl9 blb9 vddp vdd 0 kumiko_column
+xcol10 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pchb sae wde din10 dinb10 out10 outb10 bl10 blb10 vddp vdd 0 kumiko_column
+xcol11 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pchb sae wde din11 dinb11 out11 outb11 bl11 blb11 vddp vdd 0 kumiko_column
+xcol12 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pchb sae wde din12 dinb12 out12 outb12 bl12 blb12 vddp vdd 0 kumiko_column
+xcol13 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pchb sae wde din13 dinb13 out13 outb13 bl13 blb13 vddp vdd 0 kumiko_column
+xcol14 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pchb sae wde din14 dinb14 out14 outb14 bl14 blb14 vddp vdd 0 kumiko_column
+xcol15 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pchb sae wde din15 dinb15 out15 outb15 bl15 blb15 vddp vdd 0 kumiko_column
+
+* The periphery on VDDP as in the macro: input registers and phases,
+* decoder, delay chain and output latches, with the control nets' wire.
+* The word line drivers and the copy sit on VWLD, which a write holds at VDD.
+xctrl clk cs we a3 a2 a1 a0
++ d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0
++ prst_n ready iso_n rd del sae
++ a3r a3r_n a2r a2r_n a1r a1r_n a0r a0r_n wlen pchb wde write rds
++ din15 din14 din13 din12 din11 din10 din9 din8 din7 din6 din5 din4 din3 din2 din1 din0
++ dinb15 dinb14 dinb13 dinb12 dinb11 dinb10 dinb9 dinb8 dinb7 dinb6 dinb5 dinb4 dinb3 dinb2 dinb1 dinb0
++ vddp vdd 0 kumiko_ctrl
+xout out15 out14 out13 out12 out11 out10 out9 out8 out7 out6 out5 out4 out3 out2 out1 out0
++ outb15 outb14 outb13 outb12 outb11 outb10 outb9 outb8 outb7 outb6 outb5 outb4 outb3 outb2 outb1 outb0
++ q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0
++ rds iso_n vddp vdd 0 kumiko_outlatch
+xdec a3r a3r_n a2r a2r_n a1r a1r_n a0r a0r_n wlen wlcut_n
++ wlb15 wlb14 wlb13 wlb12 wlb11 wlb10 wlb9 wlb8 wlb7 wlb6 wlb5 wlb4 wlb3 wlb2 wlb1 wlb0
++ vddp 0 kumiko_decoder
+xsed wlen rd del sae wlcut_n vdd vddp vdd 0 kumiko_sedelay
+cwlcut wlcut_n 0 10f
 cpchb pchb 0 5f
+csae sae 0 5f
 cwde wde 0 5f
+xdrv0 wlb0 wl0 vdd vdd 0 kumiko_wldrv
+cwl0 wl0 0 30f
+xdrv1 wlb1 wl1 vdd vdd 0 kumiko_wldrv
+cwl1 wl1 0 30f
+xdrv2 wlb2 wl2 vdd vdd 0 kumiko_wldrv
+cwl2 wl2 0 30f
+xdrv3 wlb3 wl3 vdd vdd 0 kumiko_wldrv
+cwl3 wl3 0 30f
+xdrv4 wlb4 wl4 vdd vdd 0 kumiko_wldrv
+cwl4 wl4 0 30f
+xdrv5 wlb5 wl5 vdd vdd 0 kumiko_wldrv
+cwl5 wl5 0 30f
+xdrv6 wlb6 wl6 vdd vdd 0 kumiko_wldrv
+cwl6 wl6 0 30f
+xdrv7 wlb7 wl7 vdd vdd 0 kumiko_wldrv
+cwl7 wl7 0 30f
+xdrv8 wlb8 wl8 vdd vdd 0 kumiko_wldrv
+cwl8 wl8 0 30f
+xdrv9 wlb9 wl9 vdd vdd 0 kumiko_wldrv
+cwl9 wl9 0 30f
+xdrv10 wlb10 wl10 vdd vdd 0 kumiko_wldrv
+cwl10 wl10 0 30f
+xdrv11 wlb11 wl11 vdd vdd 0 kumiko_wldrv
+cwl11 wl11 0 30f
+xdrv12 wlb12 wl12 vdd vdd 0 kumiko_wldrv
+cwl12 wl12 0 30f
+xdrv13 wlb13 wl13 vdd vdd 0 kumiko_wldrv
+cwl13 wl13 0 30f
+xdrv14 wlb14 wl14 vdd vdd 0 kumiko_wldrv
+cwl14 wl14 0 30f
+xdrv15 wlb15 wl15 vdd vdd 0 kumiko_wldrv
+cwl15 wl15 0 30f
+cdin0 din0 0 5f
+cdinb0 dinb0 0 5f
+cdin1 din1 0 5f
+cdinb1 dinb1 0 5f
+cdin2 din2 0 5f
+cdinb2 dinb2 0 5f
+cdin3 din3 0 5f
+cdinb3 dinb3 0 5f
+cdin4 din4 0 5f
+cdinb4 dinb4 0 5f
+cdin5 din5 0 5f
+cdinb5 dinb5 0 5f
+cdin6 din6 0 5f
+cdinb6 dinb6 0 5f
+cdin7 din7 0 5f
+cdinb7 dinb7 0 5f
+cdin8 din8 0 5f
+cdinb8 dinb8 0 5f
+cdin9 din9 0 5f
+cdinb9 dinb9 0 5f
+cdin10 din10 0 5f
+cdinb10 dinb10 0 5f
+cdin11 din11 0 5f
+cdinb11 dinb11 0 5f
+cdin12 din12 0 5f
+cdinb12 dinb12 0 5f
+cdin13 din13 0 5f
+cdinb13 dinb13 0 5f
+cdin14 din14 0 5f
+cdinb14 dinb14 0 5f
+cdin15 din15 0 5f
+cdinb15 dinb15 0 5f
 
-* output latch inputs on OUT and OUTB, strobe low
-xset0 setn0 outb0 rds vddp 0 sg13g2_nand2b_1
-xrst0 rstn0 out0 rds vddp 0 sg13g2_nand2b_1
-xset1 setn1 outb1 rds vddp 0 sg13g2_nand2b_1
-xrst1 rstn1 out1 rds vddp 0 sg13g2_nand2b_1
-xset2 setn2 outb2 rds vddp 0 sg13g2_nand2b_1
-xrst2 rstn2 out2 rds vddp 0 sg13g2_nand2b_1
-xset3 setn3 outb3 rds vddp 0 sg13g2_nand2b_1
-xrst3 rstn3 out3 rds vddp 0 sg13g2_nand2b_1
-xset4 setn4 outb4 rds vddp 0 sg13g2_nand2b_1
-xrst4 rstn4 out4 rds vddp 0 sg13g2_nand2b_1
-xset5 setn5 outb5 rds vddp 0 sg13g2_nand2b_1
-xrst5 rstn5 out5 rds vddp 0 sg13g2_nand2b_1
-xset6 setn6 outb6 rds vddp 0 sg13g2_nand2b_1
-xrst6 rstn6 out6 rds vddp 0 sg13g2_nand2b_1
-xset7 setn7 outb7 rds vddp 0 sg13g2_nand2b_1
-xrst7 rstn7 out7 rds vddp 0 sg13g2_nand2b_1
-xset8 setn8 outb8 rds vddp 0 sg13g2_nand2b_1
-xrst8 rstn8 out8 rds vddp 0 sg13g2_nand2b_1
-xset9 setn9 outb9 rds vddp 0 sg13g2_nand2b_1
-xrst9 rstn9 out9 rds vddp 0 sg13g2_nand2b_1
-xset10 setn10 outb10 rds vddp 0 sg13g2_nand2b_1
-xrst10 rstn10 out10 rds vddp 0 sg13g2_nand2b_1
-xset11 setn11 outb11 rds vddp 0 sg13g2_nand2b_1
-xrst11 rstn11 out11 rds vddp 0 sg13g2_nand2b_1
-xset12 setn12 outb12 rds vddp 0 sg13g2_nand2b_1
-xrst12 rstn12 out12 rds vddp 0 sg13g2_nand2b_1
-xset13 setn13 outb13 rds vddp 0 sg13g2_nand2b_1
-xrst13 rstn13 out13 rds vddp 0 sg13g2_nand2b_1
-xset14 setn14 outb14 rds vddp 0 sg13g2_nand2b_1
-xrst14 rstn14 out14 rds vddp 0 sg13g2_nand2b_1
-xset15 setn15 outb15 rds vddp 0 sg13g2_nand2b_1
-xrst15 rstn15 out15 rds vddp 0 sg13g2_nand2b_1
-xtielo lo vddp 0 sg13g2_tielo
-xtie hi vddp 0 sg13g2_tiehi
-rrds rds lo 1k
+* Sequencer outputs from 200 ohm sources on VDD: the periphery reset, the
+* isolation and READY release at E2 with the main segments. CLK runs at
+* 100 MHz from the start, E1 at 2 ns, as in the macro asleep.
+vclk clk_gen 0 pulse(0 {vdd} 1.95n 0.1n 0.1n 4.9n 10n)
+vawake awake_gen 0 pwl(0 0 12.2n 0 12.3n {vdd})
+rclk clk_gen clk_r 200
+rawake awake_gen awake_r 200
+cclk clk_r 0 20f
+cawake awake_r 0 20f
+xbclk clk clk_r vdd 0 sg13g2_buf_1
+xbprst prst_n awake_r vdd 0 sg13g2_buf_1
+xbiso iso_n awake_r vdd 0 sg13g2_buf_1
+xbready ready awake_r vdd 0 sg13g2_buf_1
 
-* Rest of the periphery on VDDP (registers, decoder, delay chain, output
-* latches and their wire), lumped. A wake-up of the whole macro at tt and
-* 1.08 V drew 2.36 pC through the header from E1 to E2, against 1.12 pC for the
-* loads above, which leaves about 1 pF at the 1.07 V that VDDP reaches by E2.
-cperiphery vddp 0 1p
-
-* A write of zeros to all 16 slices once VDDP has settled, through the
-* control's gates from a 200 ohm source with a 100 ps edge. PCHB rises with
-* the phase, WDE one gate later, and at the phase's end WDE falls and then
-* PCHB, so that every BL is recharged from 0 V at once.
-vph ph_gen 0 pwl(0 0 20n 0 20.1n {vdd} 24n {vdd} 24.1n 0)
-rph ph_gen ph_r 200
-cph ph_r 0 20f
-xph ph ph_r hi vddp 0 sg13g2_and2_2
-xwlen wlen ph vddp 0 sg13g2_buf_4
-cwlen wlen 0 57f
-xwdeh wde_hold ph lo vddp 0 sg13g2_or2_1
-xwde wde0 wde_hold hi vddp 0 sg13g2_and2_1
-xwdebuf wde wde0 vddp 0 sg13g2_buf_4
-xpchh pch_hold ph wde vddp 0 sg13g2_or2_1
-xpch pchb pch_hold vddp 0 sg13g2_buf_4
-rdin din lo 1k
-rdinb dinb hi 1k
+* A write of zeros to word 0 at E3 = 22 ns, its inputs moved 2.5 ns before
+* the edge: every BL of the 16 slices falls to 0 V while WDE is high, and the
+* precharge that follows recharges them all at once.
+vreq req_gen 0 pwl(0 0 19.5n 0 19.6n {vdd} 29.5n {vdd} 29.6n 0)
+rreq req_gen req_r 200
+creq req_r 0 20f
+xbcs cs req_r vdd 0 sg13g2_buf_1
+xbwe we req_r vdd 0 sg13g2_buf_1
+ra3 a3 0 200
+ra2 a2 0 200
+ra1 a1 0 200
+ra0 a0 0 200
+rd15 d15 0 200
+rd14 d14 0 200
+rd13 d13 0 200
+rd12 d12 0 200
+rd11 d11 0 200
+rd10 d10 0 200
+rd9 d9 0 200
+rd8 d8 0 200
+rd7 d7 0 200
+rd6 d6 0 200
+rd5 d5 0 200
+rd4 d4 0 200
+rd3 d3 0 200
+rd2 d2 0 200
+rd1 d1 0 200
+rd0 d0 0 200
 
 * Off leakage: a second header with every segment off and its VDDP held at
 * 0 V, as after a long sleep
@@ -110,6 +180,22 @@ xhdroff vdd_off vddp_off vdd vdd vdd vdd kumiko_header
 
 * asleep: VDDP and every periphery node at 0 V, cells settled at 0
 .ic v(vddp)=0
+.ic v(xout.xo0.lq)=0
+.ic v(xout.xo1.lq)=0
+.ic v(xout.xo2.lq)=0
+.ic v(xout.xo3.lq)=0
+.ic v(xout.xo4.lq)=0
+.ic v(xout.xo5.lq)=0
+.ic v(xout.xo6.lq)=0
+.ic v(xout.xo7.lq)=0
+.ic v(xout.xo8.lq)=0
+.ic v(xout.xo9.lq)=0
+.ic v(xout.xo10.lq)=0
+.ic v(xout.xo11.lq)=0
+.ic v(xout.xo12.lq)=0
+.ic v(xout.xo13.lq)=0
+.ic v(xout.xo14.lq)=0
+.ic v(xout.xo15.lq)=0
 .ic v(xcol0.q0)=0 v(xcol0.qb0)={vdd} v(xcol0.q1)=0 v(xcol0.qb1)={vdd} v(xcol0.q2)=0 v(xcol0.qb2)={vdd} v(xcol0.q3)=0 v(xcol0.qb3)={vdd}
 + v(xcol0.q4)=0 v(xcol0.qb4)={vdd} v(xcol0.q5)=0 v(xcol0.qb5)={vdd} v(xcol0.q6)=0 v(xcol0.qb6)={vdd} v(xcol0.q7)=0 v(xcol0.qb7)={vdd}
 + v(xcol0.q8)=0 v(xcol0.qb8)={vdd} v(xcol0.q9)=0 v(xcol0.qb9)={vdd} v(xcol0.q10)=0 v(xcol0.qb10)={vdd} v(xcol0.q11)=0 v(xcol0.qb11)={vdd}
@@ -179,7 +265,7 @@ xhdroff vdd_off vddp_off vdd vdd vdd vdd kumiko_header
 .save v(vdd) v(vddp) i(vmeter) i(vleak) v(hdr_n0) v(hdr_n3) v(pchb) v(wde) v(bl0) v(blb0)
 
 .control
-tran 10p 30n 0 50p
+tran 10p 36n 0 50p
 
 * seed every figure with a value that fails its row
 let inrush_ma = 1e6

@@ -70,7 +70,7 @@ cwlen wlen 0 57f
 cwlcut wlcut_n 0 56f
 crds rds 0 125f
 
-.options klu method=gear
+.options klu method=gear reltol=1e-4
 .save v(vdd) v(sae) v(bl) v(blb) v(out) v(outb)
 
 .control

@@ -157,7 +157,7 @@ xpch pchb pch_hold vdd 0 sg13g2_buf_4
 + v(xcol15.q8)=0 v(xcol15.qb8)={vdd} v(xcol15.q9)=0 v(xcol15.qb9)={vdd} v(xcol15.q10)=0 v(xcol15.qb10)={vdd} v(xcol15.q11)=0 v(xcol15.qb11)={vdd}
 + v(xcol15.q12)=0 v(xcol15.qb12)={vdd} v(xcol15.q13)=0 v(xcol15.qb13)={vdd} v(xcol15.q14)=0 v(xcol15.qb14)={vdd} v(xcol15.q15)=0 v(xcol15.qb15)={vdd}
 
-.options klu method=gear
+.options klu method=gear reltol=1e-4
 .save v(vdd) v(pchb) v(wde) v(bl0) v(blb0)
 
 .control

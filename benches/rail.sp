@@ -43,9 +43,9 @@ cwl16 wl16 0 30f
 rwlb wlb vdd 1k
 
 * controls through kit buffers from 200 ohm sources: RAIL_EN at E1 = 10 ns,
-* WLS_EN at E3 = 30 ns, trim code 2, read select
+* WLS_EN at E2 = 20 ns, trim code 2, read select
 vrail_en rail_en_gen 0 pwl(0 0 10n 0 10.1n {vdd})
-vwls_en wls_en_gen 0 pwl(0 0 30n 0 30.1n {vdd})
+vwls_en wls_en_gen 0 pwl(0 0 20n 0 20.1n {vdd})
 vtrim1 trim1_gen 0 {vdd}
 vtrim0 trim0_gen 0 0
 vwrite write_gen 0 0
@@ -66,10 +66,10 @@ xbtrim0 trim0 trim0_src vdd 0 sg13g2_buf_1
 xbwrite write write_src vdd 0 sg13g2_buf_1
 
 * VWLD starts at 0 V, below the 0.2 to 0.7 V that it holds in the macro while
-* waking, so that the charge it takes from VWLR at E3 is the largest it can be
+* waking, so that the charge it takes from VWLR at E2 is the largest it can be
 .ic v(vwld)=0
 
-.options klu method=gear
+.options klu method=gear reltol=1e-4
 .save v(vdd) v(vwlr) v(vwld) i(vrail)
 .control
 tran 0.1n 140n
@@ -79,9 +79,9 @@ let v_first = 0
 let v_settled = 10
 let i_bleed = -1
 
-* rail at the edge that launches the first read (E4), against its settled level
+* rail at the edge that launches the first read (E3), against its settled level
 meas tran supply find v(vdd) at=5n
-meas tran v_first find v(vwlr) at=40n
+meas tran v_first find v(vwlr) at=30n
 meas tran v_settled find v(vwlr) at=140n
 meas tran i_bleed avg i(vrail) from=130n to=140n
 let rail_error_mv = abs(v_first - v_settled) * 1000

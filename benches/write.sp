@@ -87,7 +87,7 @@ xbdinb dinb din vdd 0 sg13g2_inv_1
 .ic v(rq14)=0 v(rqb14)={vdd}
 .ic v(rq15)=0 v(rqb15)={vdd}
 
-.options klu method=gear
+.options klu method=gear reltol=1e-4
 .control
 tran 10p 12n
 

@@ -16,7 +16,9 @@ from kumiko.snm import CurveError, load_half, lobe_squares
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
-VDD_GRID = (0.80, 0.90, 1.00)
+# CI's grid: the stretch row only asks whether the macro holds at 1.0 V, so the
+# lowest VDD that CI prints is an upper bound; make vdd-sweep runs the full curve
+VDD_GRID = (1.00,)
 COMPARE_PS = (100, 200, 300)
 SHIFT = 0.01    # V, threshold shift of the sensitivity runs
 OSDI = ("mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")
@@ -324,6 +326,7 @@ def main():
     print(f"sae_delay_transistor_ps = {truth['wl_sae_ps']:.2f}")
     print(f"c_bl_ff = {corner['c_bl_ff']:.3f}")
     print(f"snm_sigma_model_mv = {corner['snm_sigma_mv']:.3f}")
+    print(f"offset_mean_model_mv = {corner['offset_mean_mv']:.3f}")
     print(f"offset_sigma_model_mv = {corner['offset_sigma_mv']:.3f}")
     print(f"split_sigma_model_mv = {corner['split_sigma_mv']:.3f}")
     print(f"log10_macro_failure = {math.log10(max(corner['p_macro'], 1e-300)):.2f}")

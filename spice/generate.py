@@ -64,7 +64,7 @@ def array():
 
 
 def decoder():
-    lines = [HEADER.format(title="kumiko_decoder: two 2-to-4 predecoders and 16 final gates on WLEN and WLCUT_N")]
+    lines = [HEADER.format(title="kumiko_decoder: two 2-to-4 predecoders and 16 buffered final gates on WLEN and WLCUT_N")]
     wlb = " ".join(f"WLB{w}" for w in reversed(range(WORDS)))
     lines.append(f".subckt kumiko_decoder A3 A3_N A2 A2_N A1 A1_N A0 A0_N WLEN WLCUT_N {wlb} VDDP VSS")
 
@@ -76,9 +76,16 @@ def decoder():
             lines.append(f"X{name}{code} {name}{code} {first} {second} VDDP VSS sg13g2_nor2_1")
             lines.append(f"C{name}{code} {name}{code} VSS 8f")
 
-    # final gates, active low into the word line drivers, opened by WLEN and closed by WLCUT_N
+    # final gates, opened by WLEN and closed by WLCUT_N
     for w in range(WORDS):
-        lines.append(f"XWG{w} WLB{w} PH{w // 4} PL{w % 4} WLEN WLCUT_N VDDP VSS sg13g2_nand4_1")
+        lines.append(f"XWG{w} SELB{w} PH{w // 4} PL{w % 4} WLEN WLCUT_N VDDP VSS sg13g2_nand4_1")
+
+    # buffer each gate, active low into its word line driver
+    # The nand4_1 alone is too slow into the driver's gate. The copy in the
+    # sense-enable chain carries the same inv_2 and inv_4, so that SAE still tracks.
+    for w in range(WORDS):
+        lines.append(f"XWBUF{w} SEL{w} SELB{w} VDDP VSS sg13g2_inv_2")
+        lines.append(f"XWDRV{w} WLB{w} SEL{w} VDDP VSS sg13g2_inv_4")
     lines.append(".ends kumiko_decoder")
     return "\n".join(lines) + "\n"
 

@@ -80,8 +80,8 @@ C {lab_pin.sym} 920 170 0 1 {name=lMEN2t lab=LEG2S}
 C {lab_pin.sym} 880 200 0 0 {name=lMEN2g lab=RAIL_EN}
 C {lab_pin.sym} 920 230 0 1 {name=lMEN2s lab=VSS}
 C {lab_pin.sym} 920 200 0 1 {name=lMEN2b lab=VSS}
-T {2 pF: about 15 mV droop when a 30 fF word line rises; 12 to 14 ns settling at ss_cold} 1240 -160 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1200 -100 0 0 {name=CDEC model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
+T {3 pF: holds the rail between reads; the sense-enable chain's kick returns a read's word line charge; it lies over other circuits} 1240 -160 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 -100 0 0 {name=CDEC model=cap_cmim w=45e-6 l=45e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 -130 0 1 {name=lCDECt lab=VWLR}
 C {lab_pin.sym} 1200 -70 0 1 {name=lCDECb lab=VSS}
 T {Wake boost: the main divider scaled by 5 (same ratio, so the same level at every code),} 1500 -480 0 0 0.2 0.2 {}
@@ -224,9 +224,10 @@ C {lab_pin.sym} 2620 600 0 1 {name=lMBINVNb lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 2800 500 0 0 {name=CCOMP model=cap_cmim w=2.828e-6 l=2.828e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2800 470 0 1 {name=lCCOMPt lab=VWLR}
 C {lab_pin.sym} 2800 530 0 1 {name=lCCOMPb lab=BOOST}
-T {6u selects: small drop in series with the 2u driver during a word line rise} 40 340 0 0 0.2 0.2 {}
+T {MSELR 16u: its drop in series with the 6u driver is a third of the word line's rise time at 6u} 40 340 0 0 0.2 0.2 {}
+T {MSELW 6u: a write's word line has the full supply and no rise budget} 40 360 0 0 0.2 0.2 {}
 T {Select NANDs on VDD: WLS_EN low turns both selects off in power-down} 640 760 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=MSELR l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=MSELR l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 370 0 1 {name=lMSELRt lab=VWLR}
 C {lab_pin.sym} -20 400 0 0 {name=lMSELRg lab=SELR_N}
 C {lab_pin.sym} 20 430 0 1 {name=lMSELRs lab=VWLD}

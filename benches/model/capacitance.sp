@@ -36,7 +36,7 @@ xpch pchb pch_src vdd 0 sg13g2_buf_4
 * a read's charge drawn from BL: 20 uA for 0.3 ns
 iread bl 0 pwl(0 0 0.6n 0 0.601n 20u 0.9n 20u 0.901n 0)
 
-.options klu method=gear
+.options klu method=gear reltol=1e-4
 .save v(bl) v(pchb)
 
 .control

@@ -44,7 +44,7 @@ xstrobe rds_n sae vdd vdd 0 sg13g2_nand2_2
 .ic v(r1b)={vdd} v(r2b)={vdd} v(r3b)={vdd} v(r4b)={vdd} v(r5b)={vdd} v(r6b)={vdd} v(r7b)={vdd} v(r8b)={vdd}
 .ic v(r9b)={vdd} v(r10b)={vdd} v(r11b)={vdd} v(r12b)={vdd} v(r13b)={vdd} v(r14b)={vdd} v(r15b)={vdd}
 
-.options klu method=gear
+.options klu method=gear reltol=1e-4
 .save v(out) v(outb) v(sae)
 
 .control

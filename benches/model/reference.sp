@@ -5,7 +5,7 @@
 .include benches/stim/column.inc
 .include benches/column_read.inc
 
-.options klu method=gear
+.options klu method=gear reltol=1e-4
 .save v(vdd) v(sae) v(wl0) v(bl0) v(blb0)
 
 .control
