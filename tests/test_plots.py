@@ -208,8 +208,8 @@ def test_butterfly_without_runs_fails(tmp_path, capsys):
 
 # wake-up waveforms
 
-RELEASE = 25.5e-9
-EDGES = [35e-9, 45e-9, 55e-9, 65e-9]
+RELEASE = 30.5e-9
+EDGES = [45e-9, 55e-9, 65e-9]
 Q_RISE = 67e-9
 
 
@@ -228,7 +228,7 @@ def wake_run(out, t_wake_ns=None, garble=False):
         "time": time,
         "clk": clock,
         "pd": step(time, RELEASE, falling=True),
-        "ready": step(time, EDGES[2] + 0.5e-9),
+        "ready": step(time, EDGES[1] + 0.5e-9),
         "xdut.vwlr": step(time, EDGES[0] + 2e-9, low=1.07, high=VDD, falling=True),
         "xdut.vddp": step(time, EDGES[0] + 2e-9),
         "xdut.hdr_n0": step(time, EDGES[0] + 0.3e-9, falling=True),
@@ -245,7 +245,7 @@ def wake_run(out, t_wake_ns=None, garble=False):
     if t_wake_ns is None:
         t_wake_ns = (Q_RISE - RELEASE) * 1e9
     (folder / "run.log").write_text(
-        f"supply = {VDD}\nt_release = {RELEASE}\nt_e1 = {EDGES[0]}\nt_e4 = {EDGES[-1]}\n"
+        f"supply = {VDD}\nt_release = {RELEASE}\nt_e1 = {EDGES[0]}\nt_e3 = {EDGES[-1]}\n"
         f"t_first_edge_ns = {(EDGES[-1] - RELEASE) * 1e9}\nt_wake_ns = {t_wake_ns}\n"
         f"v_first = 1.07\nrail_error_mv = 0.05\n")
     (folder / "run.sp").write_text("* run at tt, 1.2 V, 27 C\n")

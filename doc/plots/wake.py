@@ -18,10 +18,10 @@ TABLE = "wake.txt"
 BITS = [f"q{bit}" for bit in range(16)]
 NODES = ["clk", "pd", "ready", "xdut.vwlr", "xdut.vddp",
          "xdut.hdr_n3", "xdut.hdr_n2", "xdut.hdr_n1", "xdut.hdr_n0", *BITS]
-FIGURES = ("supply", "t_release", "t_e1", "t_e4", "t_first_edge_ns", "t_wake_ns", "v_first", "rail_error_mv")
+FIGURES = ("supply", "t_release", "t_e1", "t_e3", "t_first_edge_ns", "t_wake_ns", "v_first", "rail_error_mv")
 TIME_MATCH = 0.05e-9
 VOLTAGE_MATCH = 1e-3
-EDGES = 4
+EDGES = 3
 LANE = 0.6
 
 
@@ -39,18 +39,21 @@ def read_run(out, corner):
     time = waves["time"]
     half = figures["supply"] / 2
 
-    # find the release and the four edges after it
+    # find the release and the three edges the sequencer sees after it
     falls = run_files.crossings(time, waves["pd"], half, rising=False)
     if not falls.size:
         raise run_files.RunError(f"{folder / TABLE}: PD never falls")
     release = falls[0]
     rises = run_files.crossings(time, waves["clk"], half)
-    edges = rises[rises > release][:EDGES]
+
+    # Skip the first rising edge after the release: it only loads PD into the clock
+    # gate's latch, and the sequencer's flops first see the edge after it.
+    edges = rises[rises > release][1:EDGES + 1]
     if edges.size < EDGES:
-        raise run_files.RunError(f"{folder / TABLE}: fewer than {EDGES} clock edges after PD falls")
+        raise run_files.RunError(f"{folder / TABLE}: fewer than {EDGES + 1} clock edges after PD falls")
     check("t_release", release, figures["t_release"], TIME_MATCH)
     check("t_e1", edges[0], figures["t_e1"], TIME_MATCH)
-    check("t_e4", edges[-1], figures["t_e4"], TIME_MATCH)
+    check("t_e3", edges[-1], figures["t_e3"], TIME_MATCH)
 
     # pick the bit that settles last
     last = {}
@@ -110,7 +113,7 @@ def draw(run, out, caption):
     analog.plot(time, waves["xdut.vddp"], color="tab:green", linewidth=0.9, label="VDDP")
     analog.plot(time, waves["xdut.vwlr"], color="tab:red", linewidth=0.9, label="VWLR")
     analog.plot([edges[-1]], [run["rail"]], "o", color="tab:red", markersize=3)
-    analog.annotate(f"{run['rail']:.3f} V at E4", (edges[-1], run["rail"]), xytext=(-52, -16),
+    analog.annotate(f"{run['rail']:.3f} V at E3", (edges[-1], run["rail"]), xytext=(-52, -16),
                     textcoords="offset points", fontsize=6)
     analog.set_ylim(0, supply * 1.15)
     analog.set_ylabel("V", fontsize=7)
@@ -131,7 +134,7 @@ def draw(run, out, caption):
     lanes.text(valid + 0.5, 0.1, "Q valid", fontsize=6)
 
     figures = run["figures"]
-    lanes.set_title(f"Wake-up at {run['conditions']}: PD low to E4 {figures['t_first_edge_ns']:.1f} ns, "
+    lanes.set_title(f"Wake-up at {run['conditions']}: PD low to E3 {figures['t_first_edge_ns']:.1f} ns, "
                     f"to Q valid {figures['t_wake_ns']:.1f} ns", fontsize=8, pad=10)
     figure.text(0.5, 0.01, caption, ha="center", fontsize=5.5, color="0.35")
     figure.tight_layout(rect=(0, 0.05, 1, 1), h_pad=0.3)
@@ -154,10 +157,10 @@ def main(argv):
         print(f"wake: {error}", file=sys.stderr)
         return 1
     figures = run["figures"]
-    print(f"wake: release {run['release'] * 1e9:.3f} ns, E1..E4 at "
+    print(f"wake: release {run['release'] * 1e9:.3f} ns, E1..E3 at "
           + ", ".join(f"{edge * 1e9:.3f}" for edge in run["edges"]) + " ns")
-    print(f"wake: {figures['t_first_edge_ns']:.3f} ns to E4, {figures['t_wake_ns']:.3f} ns to Q valid "
-          f"({run['bit'].upper()} last), rail {run['rail']:.4f} V at E4")
+    print(f"wake: {figures['t_first_edge_ns']:.3f} ns to E3, {figures['t_wake_ns']:.3f} ns to Q valid "
+          f"({run['bit'].upper()} last), rail {run['rail']:.4f} V at E3")
 
     caption = (f"Drawn by doc/plots/wake.py from signoff sim doc/plots/plots.toml {BENCH} "
                f"--corner {args.corner}\nat commit {args.commit}")

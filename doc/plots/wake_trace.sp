@@ -9,7 +9,7 @@
 .include benches/stim/harness.inc
 .include benches/stim/wake.inc
 
-.options klu method=gear
+.options klu method=gear reltol=1e-4
 .save v(vdd) v(clk) v(pd) v(ready) v(xdut.vwlr) v(xdut.vddp)
 + v(xdut.hdr_n3) v(xdut.hdr_n2) v(xdut.hdr_n1) v(xdut.hdr_n0)
 + v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
@@ -29,14 +29,14 @@ wrdata wake.txt v(clk) v(pd) v(ready) v(xdut.vwlr) v(xdut.vddp)
 meas tran supply find v(vdd) at=1n
 let half = supply / 2
 
-* find the release, E1 and E4
+* find the release, E1 and E3
 meas tran t_release when v(pd)=half fall=1
-meas tran t_e1 when v(clk)=half rise=4
-meas tran t_e4 when v(clk)=half rise=7
+meas tran t_e1 when v(clk)=half rise=5
+meas tran t_e3 when v(clk)=half rise=7
 meas tran t_later when v(clk)=half rise=17
 
 * check word 9 and find the last bit to settle
-let t_valid = t_e4
+let t_valid = t_e3
 let bit = 0
 while bit < 16
   let want = floor(23100 / 2^bit) - 2 * floor(23100 / 2^(bit + 1))
@@ -56,13 +56,13 @@ while bit < 16
   end
   let bit = bit + 1
 end
-let t_first_edge_ns = (t_e4 - t_release) * 1e9
+let t_first_edge_ns = (t_e3 - t_release) * 1e9
 let t_wake_ns = (t_valid - t_release) * 1e9
 print t_first_edge_ns
 print t_wake_ns
 
 * compare the rail at the first read's edge with ten cycles later
-meas tran v_first find v(xdut.vwlr) at=$&t_e4
+meas tran v_first find v(xdut.vwlr) at=$&t_e3
 meas tran v_settled find v(xdut.vwlr) at=$&t_later
 let rail_error_mv = abs(v_first - v_settled) * 1000
 print rail_error_mv
