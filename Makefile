@@ -58,6 +58,7 @@ test: views pytest signoff
 
 # read failure against VDD at every corner, outside CI; the table and plot are committed
 VDD_SWEEP := 0.70:1.32:0.05
+VDD_SWEEP_CONFIG := kumiko/vdd_sweep.toml
 VDD_SWEEP_CORNERS := tt ss_cold ff_hot sf_cold fs_hot
 .PHONY: vdd-sweep vdd-sweep-runs
 vdd-sweep: views build/.python-deps
@@ -68,13 +69,13 @@ vdd-sweep: views build/.python-deps
 	  echo "$$commit" > build/vdd-sweep/commit.txt
 	$(MAKE) -j5 vdd-sweep-runs
 	$(PYTHON) -m kumiko.vdd_sweep build/vdd-sweep --out doc --commit "$$(cat build/vdd-sweep/commit.txt)" \
-	  --command "KUMIKO_MODEL_VDDS=$(VDD_SWEEP) signoff sim signoff/kumiko.toml model --corner CORNER"
+	  --command "KUMIKO_MODEL_VDDS=$(VDD_SWEEP) signoff sim $(VDD_SWEEP_CONFIG) model --corner CORNER"
 
 vdd-sweep-runs: $(VDD_SWEEP_CORNERS:%=build/vdd-sweep/%.log)
 
 build/vdd-sweep/%.log:
 	@mkdir -p build/vdd-sweep
-	KUMIKO_MODEL_VDDS=$(VDD_SWEEP) signoff sim signoff/kumiko.toml model --corner $* --out build/vdd-sweep/$* -j 1 > $@ 2>&1
+	KUMIKO_MODEL_VDDS=$(VDD_SWEEP) signoff sim $(VDD_SWEEP_CONFIG) model --corner $* --out build/vdd-sweep/$* -j 1 > $@ 2>&1
 
 clean:
 	rm -rf build

@@ -9,7 +9,9 @@
 .include benches/stim/harness.inc
 .include benches/stim/pattern_inverse.inc
 
-.options klu method=gear reltol=1e-4
+* At the default ten iterations a time point, the run stopped with a time step
+* too small at ss_cold; a hundred let it through at the default tolerance.
+.options klu method=gear itl4=100
 .save v(vdd) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(ready)
 
 .control
