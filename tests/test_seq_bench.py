@@ -7,6 +7,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import pytest
+
 ROOT = Path(__file__).resolve().parents[1]
 RUNNER = "tb/seq_sim.py"
 WORK = ROOT / "build" / "tests" / "seq_bench"
@@ -67,28 +69,24 @@ def mutant(name, old, new):
     return source
 
 
-def test_latch_left_uncleared_fails():
-    source = mutant("uncleared_source", ".RESET_B(RST_N)", ".RESET_B(1'b1)")
-    result = run_bench("seq_tb", "uncleared", "--source", str(source))
+# Mutants of the clock gate: the latch left uncleared by reset, CLK reaching
+# the latch while asleep, and the OR gate fed behind the first gate, where
+# clearing the latch while asleep lets the gated clock dip and rise again
+GATE_MUTANTS = [
+    ("uncleared", ".RESET_B(RST_N)", ".RESET_B(1'b1)", None),
+    ("running", ".A(CLK), .B(clock_enable)", ".A(CLK), .B(1'b1)", "toggled asleep with PD high"),
+    ("or_behind", ".X(gated_clock), .A(CLK)", ".X(gated_clock), .A(clock_in)", "false rising edge"),
+]
+
+
+@pytest.mark.parametrize("name, old, new, message", GATE_MUTANTS, ids=[m[0] for m in GATE_MUTANTS])
+def test_clock_gate_mutant_fails(name, old, new, message):
+    source = mutant(f"{name}_source", old, new)
+    result = run_bench("seq_tb", name, "--source", str(source))
     assert result.returncode == 0
     assert figure(result, "failures") > 0
-
-
-def test_clock_running_asleep_fails():
-    source = mutant("running_source", ".A(CLK), .B(clock_enable)", ".A(CLK), .B(1'b1)")
-    result = run_bench("seq_tb", "running", "--source", str(source))
-    assert result.returncode == 0
-    assert figure(result, "failures") > 0
-    assert "toggled asleep with PD high" in result.stdout
-
-
-def test_or_gate_behind_the_first_gate_fails():
-    # clearing the latch while asleep then lets the gated clock dip and rise again
-    source = mutant("or_behind_source", ".X(gated_clock), .A(CLK)", ".X(gated_clock), .A(clock_in)")
-    result = run_bench("seq_tb", "or_behind", "--source", str(source))
-    assert result.returncode == 0
-    assert figure(result, "failures") > 0
-    assert "false rising edge" in result.stdout
+    if message:
+        assert message in result.stdout
 
 
 def test_garbled_design_fails():
