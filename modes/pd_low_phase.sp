@@ -44,9 +44,9 @@ if t_fall > 0
   let ready_fall_edge = floor((t_fall - 5n) / 10n)
 end
 
-* check word 2 read at E4 (0x7E81) and read with PD after the write at edge 6 (0x817E),
+* check word 2 read at E3 (0x7E81) and read with PD after the write at edge 6 (0x817E),
 * one nanosecond before the next edge, and Q asleep after edge 8
-meas tran t_first when v(clk)=half rise=6
+meas tran t_first when v(clk)=half rise=5
 let t_valid = t_first
 let wrong = 0
 let high = 0
@@ -57,7 +57,7 @@ while bit < 16
   let level_first = -1
   let level_second = -1
   let level_asleep = -1
-  meas tran level_first find v(q$&bit) at=64n
+  meas tran level_first find v(q$&bit) at=54n
   meas tran level_second find v(q$&bit) at=84n
   meas tran level_asleep find v(q$&bit) at=89n
   if level_first < -0.5 or level_second < -0.5 or level_asleep < -0.5
@@ -77,10 +77,10 @@ while bit < 16
     echo "pd_low_phase: q$&bit not isolated after edge 8"
   end
 
-  * take a bit as valid once it crosses after E4, or at E4 if it was already right
+  * take a bit as valid once it crosses after E3, or at E3 if it was already right
   let t_q = -1
   meas tran t_q when v(q$&bit)=half cross=1 td=$&t_first
-  if t_q > t_valid and t_q < 64n
+  if t_q > t_valid and t_q < 54n
     let t_valid = t_q
   end
   let bit = bit + 1

@@ -76,12 +76,12 @@ def reset_active():
 
 
 def wake_access():
-    # present writes of word 7 from edge 0 to E3 while waking, and read it at E4
+    # present writes of word 7 from edge 0 to E2 while waking, and read it at E3
     words = checkerboard_words(word7=0x1E87)
-    cycles = [(True, 7, 0x1E87 ^ 0xFFFF)] * 4 + [(False, 7, 0)]
+    cycles = [(True, 7, 0x1E87 ^ 0xFFFF)] * 3 + [(False, 7, 0)]
     pd = [(edge(0) + HIGH_PHASE, 0)]
     lines = controls(pd, 1) + stimulus.access_sources(cycles, 0) + stimulus.cell_ic(words) + stimulus.sleep_ic(1)
-    write_file("wake_access.inc", "wake_access: PD released after edge 0, writes at edges 0 to 3, read at edge 4",
+    write_file("wake_access.inc", "wake_access: PD released after edge 0, writes at edges 0 to 2, read at edge 3",
                lines)
 
 
@@ -95,13 +95,13 @@ def write_read():
 
 
 def pd_low_phase():
-    # release PD and raise it again in the low phase, with accesses to word 2 from edge 5 to 7
+    # release PD and raise it again in the low phase, with accesses to word 2 from E3 (edge 4) to edge 7
     words = checkerboard_words(word2=0x7E81)
-    cycles = [(False, 2, 0), (True, 2, 0x7E81 ^ 0xFFFF), (False, 2, 0)]
+    cycles = [(False, 2, 0), (False, 2, 0), (True, 2, 0x7E81 ^ 0xFFFF), (False, 2, 0)]
     pd = [(edge(0) + LOW_PHASE, 0), (edge(5) + LOW_PHASE, 1)]
-    lines = controls(pd, 1) + stimulus.access_sources(cycles, 5) + stimulus.cell_ic(words) + stimulus.sleep_ic(1)
+    lines = controls(pd, 1) + stimulus.access_sources(cycles, 4) + stimulus.cell_ic(words) + stimulus.sleep_ic(1)
     write_file("pd_low_phase.inc", "pd_low_phase: PD released after the falling edge of cycle 0 and raised after "
-               "that of cycle 5, accesses at edges 5 to 7", lines)
+               "that of cycle 5, accesses at edges 4 to 7", lines)
 
 
 def trim_read():

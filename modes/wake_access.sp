@@ -38,13 +38,13 @@ if t_rise > 0
   let t_ready_ns = (t_rise - t_clock) * 1e9
 end
 
-* check word 7 (0x1E87) read at E4, one nanosecond before the next edge
+* check word 7 (0x1E87) read at E3, one nanosecond before the next edge
 let wrong = 0
 let bit = 0
 while bit < 16
   let want = floor(7815 / 2^bit) - 2 * floor(7815 / 2^(bit + 1))
   let level = -1
-  meas tran level find v(q$&bit) at=54n
+  meas tran level find v(q$&bit) at=44n
   if level < -0.5
     echo "wake_access: no sample of q$&bit"
     quit 1
