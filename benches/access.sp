@@ -10,7 +10,7 @@
 .include benches/stim/access.inc
 
 .options klu method=gear reltol=1e-4
-.save v(vdd) v(clk) v(xdut.sae) v(xdut.vwlr)
+.save v(vdd) v(clk) v(xdut.sae) v(xdut.vwlr) v(xdut.xarr.wl5) v(xdut.xarr.wl10)
 + v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 + v(xdut.xarr.bl0) v(xdut.xarr.bl1) v(xdut.xarr.bl2) v(xdut.xarr.bl3) v(xdut.xarr.bl4) v(xdut.xarr.bl5) v(xdut.xarr.bl6) v(xdut.xarr.bl7)
 + v(xdut.xarr.bl8) v(xdut.xarr.bl9) v(xdut.xarr.bl10) v(xdut.xarr.bl11) v(xdut.xarr.bl12) v(xdut.xarr.bl13) v(xdut.xarr.bl14) v(xdut.xarr.bl15)
@@ -29,11 +29,15 @@ let dv_se_mv = 0
 let vbl_low_mv = 0
 let rail_droop_mv = 1e6
 let rail_dip_mv = 1e6
+let wl_over_rail_mv = 1e6
+let wl_cut_peak_mv = 1e6
 let t_worst = 0
 let dv_least = 1e6
 let low_least = 1e6
 let droop_most = 0
 let dip_most = 0
+let over_most = -1e6
+let cut_most = -1e6
 
 * rail before the reads, at the idle edge 5
 meas tran t_idle when v(clk)=half rise=6
@@ -118,6 +122,26 @@ while read < 8
     end
     let column = column + 1
   end
+
+  * The read's word line against the rail at the launching edge, up to SAE,
+  * while the cell drives the bitline: the read SNM is judged at the rail's
+  * level, so the word line must not rise above it. The peak up to the falling
+  * edge is printed as well; it holds the driver's Miller step at the cut.
+  let wl_level = 10
+  let wl_peak = 10
+  if read - 2 * floor(read / 2) = 0
+    meas tran wl_level max v(xdut.xarr.wl5) from=$&t_edge to=$&t_sae
+    meas tran wl_peak max v(xdut.xarr.wl5) from=$&t_edge to=$&t_fall
+  else
+    meas tran wl_level max v(xdut.xarr.wl10) from=$&t_edge to=$&t_sae
+    meas tran wl_peak max v(xdut.xarr.wl10) from=$&t_edge to=$&t_fall
+  end
+  if (wl_level - v_launch) * 1000 > over_most
+    let over_most = (wl_level - v_launch) * 1000
+  end
+  if (wl_peak - v_launch) * 1000 > cut_most
+    let cut_most = (wl_peak - v_launch) * 1000
+  end
   let read = read + 1
 end
 
@@ -126,10 +150,14 @@ let dv_se_mv = dv_least
 let vbl_low_mv = low_least
 let rail_droop_mv = droop_most
 let rail_dip_mv = dip_most
+let wl_over_rail_mv = over_most
+let wl_cut_peak_mv = cut_most
 print t_access_ns
 print dv_se_mv
 print vbl_low_mv
 print rail_droop_mv
 print rail_dip_mv
+print wl_over_rail_mv
+print wl_cut_peak_mv
 .endc
 .end

@@ -96,7 +96,7 @@ xpchh pch_hold ph wde vdd 0 sg13g2_or2_1
 xpch pchb pch_hold vdd 0 sg13g2_buf_4
 
 * delay chain, with the read strobe on SAE as in the macro
-xsed wlen rd del sae wlcut_n vwld vdd vdd 0 kumiko_sedelay
+xsed wlen rd del sae wlcut_n vwld vwlr vdd vdd 0 kumiko_sedelay
 cwlcut wlcut_n 0 10f
 xrds rds_n sae hi vdd 0 sg13g2_nand2_2
 xrdsbuf rds rds_n vdd 0 sg13g2_inv_4

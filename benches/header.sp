@@ -59,7 +59,7 @@ xout out15 out14 out13 out12 out11 out10 out9 out8 out7 out6 out5 out4 out3 out2
 xdec a3r a3r_n a2r a2r_n a1r a1r_n a0r a0r_n wlen wlcut_n
 + wlb15 wlb14 wlb13 wlb12 wlb11 wlb10 wlb9 wlb8 wlb7 wlb6 wlb5 wlb4 wlb3 wlb2 wlb1 wlb0
 + vddp 0 kumiko_decoder
-xsed wlen rd del sae wlcut_n vdd vddp vdd 0 kumiko_sedelay
+xsed wlen rd del sae wlcut_n vdd vdd vddp vdd 0 kumiko_sedelay
 cwlcut wlcut_n 0 10f
 cpchb pchb 0 5f
 csae sae 0 5f

@@ -25,7 +25,7 @@ xrst rstn out rds vdd 0 sg13g2_nand2b_1
 * SAE from the macro's own delay chain: WLEN from the control's buffer, fed
 * through 200 ohm with a 100 ps edge, the copy word line on the read rail at
 * trim code 2, RD high for a read, and the chain's taper to SAE
-xsed wlen hi del sae wlcut_n vwld vdd vdd 0 kumiko_sedelay
+xsed wlen hi del sae wlcut_n vwld vwlr vdd vdd 0 kumiko_sedelay
 vwlen wlen_gen 0 pwl(0 0 0.05n 0 0.15n {vdd})
 rwlen wlen_gen wlen_r 200
 cwlen_r wlen_r 0 20f

@@ -129,7 +129,7 @@ xclamp15 wl15 lo 0 kumiko_wlclamp
 * Delay chain with its copy word line on VWLD, which rises with row 0 and
 * cuts it after SAE. SAE's load (16 amplifiers, the strobe gate and 75 fF of
 * wire) is lumped here, since it only sets when the word line falls.
-xsed wlen hi del sae wlcut_n vwld vdd vdd 0 kumiko_sedelay
+xsed wlen hi del sae wlcut_n vwld vwlr vdd vdd 0 kumiko_sedelay
 cwlcut wlcut_n 0 10f
 csae sae 0 200f
 

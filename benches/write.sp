@@ -39,7 +39,7 @@ xbclk clk clk_r vdd 0 sg13g2_buf_1
 xph ph clk hi vdd 0 sg13g2_and2_2
 xrd rd clk 0 hi vdd 0 sg13g2_and3_1
 xwlen wlen ph vdd 0 sg13g2_buf_4
-xsed wlen rd del sae wlcut_n vdd vdd vdd 0 kumiko_sedelay
+xsed wlen rd del sae wlcut_n vdd vdd vdd vdd 0 kumiko_sedelay
 xwdeh wde_hold ph del vdd 0 sg13g2_or2_1
 xwde wde0 wde_hold hi vdd 0 sg13g2_and2_1
 xwdebuf wde wde0 vdd 0 sg13g2_buf_4

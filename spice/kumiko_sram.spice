@@ -26,7 +26,7 @@ XOUT OUT15 OUT14 OUT13 OUT12 OUT11 OUT10 OUT9 OUT8 OUT7 OUT6 OUT5 OUT4 OUT3 OUT2
 XDEC A3R A3R_N A2R A2R_N A1R A1R_N A0R A0R_N WLEN WLCUT_N
 + WLB15 WLB14 WLB13 WLB12 WLB11 WLB10 WLB9 WLB8 WLB7 WLB6 WLB5 WLB4 WLB3 WLB2 WLB1 WLB0
 + VDDP VSS kumiko_decoder
-XSED WLEN RD DEL SAE WLCUT_N VWLD VDDP VDD VSS kumiko_sedelay
+XSED WLEN RD DEL SAE WLCUT_N VWLD VWLR VDDP VDD VSS kumiko_sedelay
 
 * estimated wire from the control to the array's edge
 CWLCUT WLCUT_N VSS 10f
