@@ -312,3 +312,228 @@ The script now writes the instances sorted by name, the order of the passing
 run. The pattern bench at ss_cold is close to a numerical edge of the
 simulator, and a change of node order elsewhere can bring this back; a time
 step too small is then a simulation failure to chase, never a pass.
+
+Word line rise met by a buffer after the final gate
+---------------------------------------------------
+
+The three recorded attempts above widened the driver and the select switch
+but kept the ``sg13g2_nand4_1`` final gate driving the driver's gate, so every
+micron added to the driver slowed its own input edge. An ``inv_2`` and an
+``inv_4`` after each final gate, and after its copy in the sense-enable chain
+so that SAE still tracks, brought the rise to 114.8 ps at ss_cold with a 6 um
+driver and a 16 um read select switch (``signoff sim signoff/kumiko.toml
+wlrise --corner ss_cold``, the same at reltol=1e-4 and at the default). The
+rail's kick (below) holds the rail up during the rise and brings it to
+105.1 ps. The fourth attempt record gives the figures, and the row is no
+longer pending.
+
+Wake-up at the worst phase of PD
+--------------------------------
+
+PD reaches the sequencer through its clock-gate latch, which opens only in the
+high phase of CLK. PD released just after a falling edge therefore waits half
+a cycle longer for E1 than PD released just after a rising edge, and the mode
+case that released it there woke in 47.65 ns at ss_cold against the 50 ns
+limit, while the wake bench, releasing it after a rising edge, printed
+42.45 ns. The wake bench now releases PD 0.5 ns after a falling edge. To win
+back the margin the sequencer lost its second wake state: the whole header,
+the rail select and READY now turn on together at E2, and the first access is
+taken at E3. The rail is already within its error at E3 because the boost
+charges it from E1, and the header's inrush with the whole header turning on
+at once is judged by ``header_inrush`` (5 mA) on the header bench, which now
+loads VDDP as the macro does. At ss_cold the wake-up is 37.28 ns with the rail
+0.44 mV from its settled level at the first read and no word line above
+9.1 mV while waking (``signoff sim signoff/kumiko.toml wake --corner
+ss_cold``, with 3 pF of rail decoupling).
+
+Reset released in the low phase of CLK
+--------------------------------------
+
+RST_N cleared the sequencer's state flops but not its clock-gate latch. A reset
+pulsed while the macro was active and released in the low phase left the
+latch holding the ACTIVE hold term, which kept the gated clock high through
+the next rising edge, so READY rose a cycle late. RST_N now clears the latch
+(``sg13g2_dlhrq_1``), which can only lower the OR gate's input and so makes no
+edge of its own. ``seq_tb`` and ``seq_reset`` release RST_N in each phase, and
+the stimulus starts every macro bench with the latch cleared, as the reset
+leaves it.
+
+Power-down current of the clock gate
+------------------------------------
+
+Asleep with CLK running at 100 MHz, the macro drew 3.473 uA at ff_hot against
+1.516 uA with CLK stopped: CLK reached the latch's gate and the OR gate on VDD,
+and their inner nodes switched every cycle. A ``sg13g2_nand3_1`` of the
+latched hold, HDR_N0 and PD now blocks CLK at an ``sg13g2_and2_1`` in front of
+the latch's gate once the latch holds the sleep state, so CLK reaches only the
+inputs of that AND gate and of the OR gate, whose outputs the sleep state
+holds. The flow's gating checks were set for the AND gate, whose enable moves
+inside the high phase by design.
+
+The first comparison at tt looked like a miss: 0.0344 uA with CLK running
+against 0.0238 uA with CLK held low from the start. Two things were wrong with
+it, neither in the circuit. At the default tolerance, the leak bench's
+10 mOhm supply meter reads charge errors of the solver at each clock edge as
+current: at reltol=1e-4 the same run gives 0.0262 uA. And CLK held low from
+the start never lets the latch take the sleep state, so the reference was a
+state the macro never sleeps in; the review variant now stops CLK after two
+edges. The sequencer alone, asleep at tt, draws 7.15 nA with CLK running,
+5.95 nA with CLK stopped after its first edge, and 5.22 nA with CLK never
+started (ngspice on the sequencer's netlist alone, outside the project's
+benches). The leak bench now runs at reltol=1e-4.
+
+Rail dip as a read's word line rises
+------------------------------------
+
+A read's word line and its copy in the sense-enable chain draw 50 to 90 fC
+from VWLR as they rise, which the rail's divider returns only over many
+cycles, so the decoupling capacitor alone held the dip. With 3 pF the access
+bench's new row ``rail_read_dip`` read 20.11 mV at ss_cold against its 20 mV
+budget, and with 3.3 pF (47 um square) 18.59, 24.08, 31.42, 21.76 and
+21.28 mV at ss_cold, tt, ff_hot, sf_cold and fs_hot: the charge grows faster
+than the supply at the fast corners, and the capacitor would have needed about
+6 pF. The sense-enable chain now carries a kick. A gate of its own, timed as
+the decoder's final gate and its first inverter, lifts the bottom plate of a
+60 fF MIM capacitor on VWLR as a read's word line rises, so that it returns
+about the charge that the row and the copy take. The capacitor's fall at the
+end of WLEN takes the charge back while no word line is up, so a run of reads
+still rides the rail that the divider holds, as before (``rail_droop_mv``). A
+first
+kick driven from the copy's own decoder gate loaded that gate and moved SAE
+later, which raised the split at SAE by 40% at tt and lowered the low bitline
+to 700 mV. The decoupling capacitor went back to 3 pF, which keeps the rail's
+error at the first read after wake-up further from its 7 mV (the worst of 50
+samples was 6.73 mV at tt with 3.3 pF).
+
+Kick on VWLD lifted the read's word line over the rail
+------------------------------------------------------
+
+The kick's capacitor first sat on VWLD, behind the 16 um read select switch.
+There its charge reached the word line before it reached the rail's 3 pF,
+and VWLD stood above VWLR through the read. The access bench's new row
+``read_word_line_level``, the read's word line at its highest from the
+launching edge to SAE less VWLR at the launching edge, read 8.8 mV at tt and
+1.8 mV at ff_hot with the capacitor on VWLD, against -5.3 mV at tt, 0.9 mV at
+ss_cold and -11.3 mV at ff_hot with it on VWLR, with about the same dip
+(5.73 against 5.83 mV at tt, 11.17 against 11.26 mV at ff_hot). The read SNM
+is judged at the rail's level, and each 10 mV more on the word line costs
+about 4 mV of it (from the two trim codes of the ``snm_trim`` mode case). On
+VWLD the kick also fired on writes, where VWLD sits at VDD through the write
+select and a read's charge is not taken. The capacitor now sits on VWLR, and
+RD gates the kick, so a write leaves it still. The rise at ss_cold is 105.1 ps
+in place of 83.8 ps. The figures are from ``signoff sim signoff/kumiko.toml
+access`` at each corner named and ``wlrise --corner ss_cold`` on copies of
+commit fc70d2a with the capacitor on each node and the new measure in the
+access deck.
+
+Driver's Miller step at the cut
+-------------------------------
+
+The mode case ``trim_read`` at code 0 printed the read's word line 6.5 mV
+above VDD at tt (``wl_underdrive_mv`` -6.516, against 98.3 mV before the
+decoder's buffers). A trace of that read (ngspice on the run's own deck with
+the rail, VWLD and the word line written out) showed the word line flat at
+1.125 V, 7 mV under VWLR, until SAE, and a step to 1.207 V for about 40 ps as
+the cut begins: the ``sg13g2_inv_4`` in front of the driver now raises the
+driver's input in tens of picoseconds, and its edge couples through the
+driver's gate-to-drain capacitance before the nMOS pulls the word line down.
+The same step stands with the kick on either node (``wl_cut_peak_mv`` 82.5 mV
+at tt, 86.6 mV at ss_cold and 72.2 mV at ff_hot with the kick on VWLR). It
+comes after SAE, when the split is taken, and lasts a few percent of the time
+the cell is read, so it is printed and not judged; the low storage node's
+highest point while the word line is up (``read_bump_mv`` in ``trim_read``)
+is the figure that would show it reaching the cell. A slower rise of the
+driver's input, from a gate with a weaker pull-up, would shrink it at the
+cost of the write's end order, and is left to the drawing of the rows.
+
+Inverse pattern stopped at the default tolerance
+------------------------------------------------
+
+The first run of the inverse checkerboard bench stopped at ss_cold with
+"timestep too small" at 55.7 ns, on the harness's CLK node, at the default
+tolerance. It is the failure that the review met with a random sequence at
+sf_cold, which ran to its end at reltol=1e-4. At reltol=1e-4 the inverse bench
+ran to its end, but took twice as long as the checkerboard, the longest run of
+CI. With a hundred Newton iterations a time point (``itl4=100``) in place of
+ten, it runs to its end at the default tolerance with the same count of wrong
+bits, zero, so it keeps the default. A run that stops voids its rows, and is
+never a pass.
+
+Solver tolerance of each bench
+------------------------------
+
+Every transient bench runs Gear integration with KLU. A bench whose figure is a
+time or a split, or whose run stopped at the default, sets reltol=1e-4: the
+access time moved by 69 ps at ss_cold between the two, and a random sequence at
+sf_cold stopped at the default and ran to its end at 1e-4. The others keep the
+default reltol=1e-3 because their figures are counts of wrong bits, edge
+counts or an average supply power, none of which is a time or a split. Only
+the inverse pattern bench was loosened, from 1e-4 back to the default, with
+the side-by-side runs in its row below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 10 72
+
+   * - Bench
+     - reltol
+     - Why
+   * - access
+     - 1e-4
+     - access time and split at SAE; 2.851 against 2.920 ns at ss_cold
+       between 1e-4 and the default in the review
+   * - wake
+     - 1e-4
+     - wake-up time and the rail's error at the first read
+   * - write
+     - 1e-4
+     - word line to precharge time, bitline levels at the cut
+   * - wlrise
+     - 1e-4
+     - rise time; 114.803 ps at 1e-4 and 114.804 ps at the default, at
+       ss_cold (``signoff sim signoff/kumiko.toml wlrise --corner ss_cold``
+       on each deck)
+   * - offset, precharge
+     - 1e-4
+     - a split at the sense amplifier's inputs and the bitlines' equalised
+       split
+   * - rail
+     - 1e-4
+     - the rail's error at the first read. The worst of 50 samples at
+       ss_cold was 5.52 mV at 1e-4 and 5.30 mV at the default, with 3 pF
+       of decoupling; the tighter figure stands
+   * - column
+     - 1e-4
+     - the split at SAE of the drawn slices
+   * - leak
+     - 1e-4
+     - an average of nanoamperes through a 10 mOhm meter with CLK
+       switching: at tt with CLK running it read 0.0344 uA at the default
+       and 0.0262 uA at 1e-4, so the default's charge error at each edge
+       was a third of the figure
+   * - pattern_inverse
+     - default, itl4=100
+     - it stopped with "timestep too small" at 55.7 ns at ss_cold at the
+       default with ten iterations a time point. At reltol=1e-4 it ran to its
+       end with no wrong bit in 35.5 minutes, and at the default with a
+       hundred iterations a time point also with no wrong bit, in 18.6
+       minutes (both at ss_cold on a machine running 11 simulations)
+   * - model decks
+     - 1e-4
+     - the word line, cell current and split runs whose times and splits the
+       model takes, and its transistor read
+   * - mode cases pd_low_phase, reset_active, trim_read, write_read
+     - 1e-4
+     - wake-up, READY and access times
+   * - pattern, pdentry, mode cases wake_access and pd_read
+     - default
+     - counts of wrong bits and the edge at which READY moves; every run
+       must still end, and a stop voids its rows
+   * - power
+     - default
+     - active power averaged over 16 cycles, 0.35 mW at tt, where the
+       solver's charge error is nanoamperes
+   * - header, writedrv
+     - default
+     - a droop, an inrush peak, an off leakage and a bitline level of block
+       runs, none a time or a split

@@ -5,7 +5,8 @@ The plan was reviewed before design work by reviewers who had no part in it,
 with only the requirements and the plan in hand. A second reading of the plan
 and the specification added the cases C1 to C4. The first whole circuit was
 then reviewed before the slice was drawn (R9 to R15), and the plan of its
-repairs once more (R16 to R19). The table keeps each case that held, how it was
+repairs once more (R16 to R19). A review of the built specification and of the
+plan for the whole macro added R20 to R33. The table keeps each case that held, how it was
 fixed, and the run that now covers it. A run marked pending stands in
 ``signoff/pending`` until it exists. Figures named "CI run" come from the
 sign-off run that the README names.
@@ -230,3 +231,123 @@ sign-off run that the README names.
        the crossings, and ``make crossings`` runs it outside CI.
      - ``doc/crossings.rst``: the second pass, 73 runs on commit 0652802,
        with no failure and no missed row.
+   * - R20
+     - PD released just after a falling edge waits for the clock-gate latch, so
+       E1 came up to 15 ns after the release, and the wake bench released PD
+       just after a rising edge, which is not the worst phase.
+     - high
+     - The latch stays, and the wake bench releases PD 0.5 ns after a falling
+       edge at every corner. The second wake state is gone: the rail select and
+       READY turn on at E2, and the first access is taken at E3, one cycle
+       earlier than before.
+     - ``wake`` at every corner (``wake_up``, ``wl_rail_startup``); ``seq_tb``;
+       the inrush of the whole header at E2 in ``header`` (``header_inrush``).
+   * - R21
+     - ``word_line_rise`` stood as out of reach while every attempt kept the
+       ``sg13g2_nand4_1`` final gate driving the driver's gate.
+     - high
+     - An ``inv_2`` and ``inv_4`` after each final gate and after its copy in
+       the sense-enable chain, a 6 um driver, a 16 um read select switch; the
+       fourth attempt record.
+     - ``wlrise`` at ss_cold (``word_line_rise``); ``access``, ``column`` and
+       ``model`` at every corner.
+   * - R22
+     - Only one planted fault was in a circuit.
+     - high
+     - The fault ``senseamp_pair_unequal`` draws one nMOS of the sense
+       amplifier's latch pair at 1.8 um in place of 2 um.
+     - The fault's row ``sense_offset_mean_tt`` in CI; the model's
+       ``offset_mean_model_mv`` moved with it, as the README gives.
+   * - R23
+     - The highest word line while waking, the low bitline at SAE and the
+       rail's dip as a word line rises were printed and never judged, and
+       ``t_wake_ns`` was not seeded with a failing value.
+     - medium
+     - Rows of the project's own at every corner: ``wake_word_line_peak`` (30
+       mV or less), ``bitline_low_at_sae`` (600 mV or more), ``rail_read_dip``
+       (20 mV or less). Every figure of the wake bench starts at a value that
+       fails its row. The rail's dip missed with 3 pF of decoupling (20.1 mV at
+       ss_cold) and with 3.3 pF at the fast corners (31.4 mV at ff_hot), so a
+       kick in the sense-enable chain now returns the charge of a read's word
+       line to VWLR as it rises.
+     - ``wake`` and ``access`` at every corner.
+   * - R24
+     - Read access moved by 69 ps at ss_cold between reltol=1e-4 and the
+       default, and a random sequence at sf_cold stopped ngspice at the
+       default.
+     - medium
+     - reltol=1e-4 in every bench whose figure is a time or a split. The
+       inverse pattern bench, which stopped at the default, runs there with a
+       hundred Newton iterations a time point; the design notes give each
+       bench's tolerance and why.
+     - Every bench at every corner in CI; the side-by-side runs in the design
+       notes.
+   * - R25
+     - The header bench loaded VDDP with the columns alone.
+     - low
+     - The header bench loads VDDP with the 16 slices, their sense amplifiers
+       on a common SAE, the control, the decoder and the sense-enable chain, as
+       the macro does.
+     - ``header`` at every corner.
+   * - R26
+     - In the drawn slice BL carries more wire than BLB and couples more to
+       each word line.
+     - medium
+     - Belongs to the drawing that follows: balance the two bitlines in the
+       slice.
+     - With the drawing that follows: the slice's extraction and ``column`` at
+       every corner.
+   * - R27
+     - A reset released in the low phase of CLK left the clock-gate latch
+       holding the ACTIVE hold term, so the first edge was swallowed and READY
+       rose a cycle late.
+     - medium
+     - RST_N clears the clock-gate latch (``sg13g2_dlhrq_1``), which can only
+       lower the OR gate's input, so it makes no edge.
+     - ``seq_tb`` and ``seq_reset``, which release RST_N in each phase; the
+       ``reset_active`` mode case, with the release in the low phase.
+   * - R28
+     - A PD that reaches the clock gate past its latch breaks it.
+     - high
+     - PD stays behind the latch, as built, and the worst phase is signed off
+       (R20).
+     - ``wake`` with PD released just after a falling edge; ``seq_tb`` with PD
+       in both phases; ``seq_flow``'s clock gate checks.
+   * - R29
+     - The rows block's row would fail on the schematic from its first run.
+     - high
+     - R21 lands first. The rows block itself belongs to the drawing that
+       follows.
+     - ``wlrise`` at ss_cold now; the rows configuration with that drawing.
+   * - R30
+     - Merging runs into the pattern run raises CI's floor.
+     - medium
+     - The pattern run is split into the checkerboard and its inverse, each
+       over an array preloaded by ``.ic`` and read back; the model bench's CI
+       grid is VDD 1.0 V and the corner's own supply.
+     - CI's time and its five slowest runs in the README.
+   * - R31
+     - One flow run for all the VDDP logic can't face every edge its nets
+       cross.
+     - medium
+     - Belongs to the assembly that follows: one flow run a block.
+     - With the assembly that follows: its LVS.
+   * - R32
+     - The stock flow buffers ports and adds cells, so the drawn periphery
+       would differ from the simulated netlist.
+     - high
+     - Belongs to the assembly that follows: ports unbuffered, hand-placed
+       gates kept, the final netlist written back to SPICE.
+     - With the assembly that follows: its LVS and every macro bench on the
+       extracted blocks.
+   * - R33
+     - Most of the power-down current was the sequencer's clock gate switching:
+       with CLK running the macro asleep drew 3.473 uA at ff_hot against 1.516
+       uA with CLK stopped.
+     - medium
+     - A ``sg13g2_nand3_1`` of the latched hold, HDR_N0 and PD blocks CLK at an
+       ``sg13g2_and2_1`` in front of the latch's gate while the macro sleeps
+       with PD high, so CLK reaches only the inputs of that AND gate and of the
+       OR gate, whose outputs the sleep state holds.
+     - ``leak`` at ff_hot (``pd_leakage``) and at tt, and the review variant
+       ``leak_clk_stopped`` at both, in the datasheet.

@@ -24,9 +24,9 @@ In the design itself, not in a copy of a run:
 - the rail's read select switch is 16 um in four fingers;
 - the rail's decoupling capacitor is 45 um by 45 um, about 3 pF;
 - a kick in the sense-enable chain, a gate of its own timed as the decoder's
-  final gate and its first inverter, lifts a 60 fF MIM capacitor on VWLD as
-  the word line rises, so that it returns about the charge that the row and
-  the copy take from the rail.
+  final gate and its first inverter, lifts a 60 fF MIM capacitor on VWLR as
+  a read's word line rises, so that it returns about the charge that the row
+  and the copy take from the rail.
 
 Run: ``signoff sim signoff/kumiko.toml wlrise --corner ss_cold`` on the design
 this record was committed with (the row on the 16 drawn slices), ngspice on
@@ -38,15 +38,18 @@ one thread, reltol=1e-4.
    * - Figure
      - Value
    * - wl_rise_ps, 10 to 90%
-     - 83.8
+     - 105.1
    * - wl_delay_ps, WLEN to the word line's 50% point
-     - 524.7
+     - 537.8
    * - rail_droop_mv
-     - 0.88
+     - 0.19
 
 Before the kick, with the buffers, the 6 um driver, the 16 um switch and the
 3 pF capacitor alone, the same bench gave 114.8 ps, 539.2 ps and 17.6 mV.
+With the kick's capacitor on VWLD in place of VWLR it gave 83.8 ps, but there
+it lifted a read's word line over the rail (the design notes give the
+figures), so the kick went to VWLR.
 
-The rise meets the 150 ps budget with 44% to spare, more than the 10% that
+The rise meets the 150 ps budget with 30% to spare, more than the 10% that
 the rows' drawing needs (135 ps or less). The row's ``out_of_reach`` key and
 its pending row were removed with this record.
