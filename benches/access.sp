@@ -9,7 +9,10 @@
 .include benches/stim/harness.inc
 .include benches/stim/access.inc
 
-.options klu method=gear reltol=1e-4
+* rshunt: 1 TOhm from every node to ground, a picoampere at the supply. Without
+* it the operating point at sf_cold failed in every gmin and source step once
+* the kick's capacitor joined the decoupling on VWLR.
+.options klu method=gear reltol=1e-4 rshunt=1e12
 .save v(vdd) v(clk) v(xdut.sae) v(xdut.vwlr) v(xdut.xarr.wl5) v(xdut.xarr.wl10)
 + v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 + v(xdut.xarr.bl0) v(xdut.xarr.bl1) v(xdut.xarr.bl2) v(xdut.xarr.bl3) v(xdut.xarr.bl4) v(xdut.xarr.bl5) v(xdut.xarr.bl6) v(xdut.xarr.bl7)

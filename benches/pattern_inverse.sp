@@ -9,9 +9,12 @@
 .include benches/stim/harness.inc
 .include benches/stim/pattern_inverse.inc
 
-* At the default ten iterations a time point, the run stopped with a time step
-* too small at ss_cold; a hundred let it through at the default tolerance.
-.options klu method=gear itl4=100
+* At the default tolerance the run stopped with a time step too small at
+* ss_cold, and with a hundred iterations a time point at sf_cold, 347 ns in,
+* so it runs at reltol=1e-4. rshunt: 1 TOhm from every node to ground, a
+* picoampere at the supply; without it the operating point at sf_cold failed
+* both gmin steppings once the kick's capacitor joined VWLR.
+.options klu method=gear reltol=1e-4 rshunt=1e12
 .save v(vdd) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(ready)
 
 .control
