@@ -8,7 +8,7 @@ one supply of 1.08 to 1.32 V over a junction range of -20 to 85 C. A read drives
 its word line from an underdriven rail, about 130 mV below VDD at trim code 2,
 which keeps the cell's read static noise margin well clear of its limit. A
 power-down mode turns off the periphery and keeps the data in the array, and the
-macro wakes in four clock edges.
+macro wakes in three clock edges.
 
 Every figure on this page names the run that made it and whether it comes from
 the schematic, from the extracted column slice or from the read-failure model.
@@ -55,8 +55,8 @@ Pins
    * - PD
      - input
      - VDD
-     - Power-down request, sampled at the rising edge. Change it while CLK is
-       high, within 2 ns of the rising edge
+     - Power-down request, sampled at the rising edge. A change while CLK is
+       low is seen one edge later
    * - RST_N
      - input
      - VDD
@@ -112,8 +112,10 @@ In the signed-off runs the inputs settle 2.5 ns before the edge that samples
 them, and Q is taken by a kit flip-flop at the next rising edge.
 
 On a read, precharge is released, one word line rises from the underdriven
-rail, and a copy of the decoder gate and of a word line driver fires the sense
-amplifiers once the bitlines have split by 140 to 330 mV (by corner). As sense
+rail, and a copy of the decoder gate, its buffers and a word line driver fires
+the sense amplifiers once the bitlines have split by 226 to 376 mV (by corner).
+As the word line rises, a kick returns to the rail the charge that the word
+line takes, so the rail holds its level through the read. As sense
 enable rises, the word line is cut at the decoder, so the low bitline stops
 falling. On a write the word line is driven from the full supply and the write
 driver pulls the bitline of the zero side low. Precharge returns in the low
@@ -130,13 +132,14 @@ low. The array keeps its data on VDD, and the sequencer holds its own clock
 high, so CLK can keep running.
 
 With PD low, the first rising edge (E1) turns on the trickle header segment
-and the rail, the second (E2) the main header segments, and the third (E3)
-releases the clamps, the periphery reset and the isolation, and raises READY.
-The first access is taken at E4, 30 ns after E1. With PD released just after a
-rising edge, E1 comes almost a cycle later, and the first correct read of data
-written before power-down is valid 40.8 to 42.5 ns after PD falls over the
-corners (the limit is 50 ns). PD released while CLK is low adds up to one more
-cycle, 46.5 ns at tt.
+and the rail, and the second (E2) turns on the main header segments and the
+rail select, releases the clamps, the periphery reset and the isolation, and
+raises READY. The first access is taken at E3, 20 ns after E1. PD reaches the
+sequencer through a latch that is open only while CLK is high, so PD released
+just after a falling edge waits half a cycle longer for E1 than PD released
+just after a rising edge. That is the slowest phase, and the wake-up below is
+given for it: the first correct read of data written before power-down is
+valid 35.76 to 37.28 ns after PD falls over the corners (the limit is 50 ns).
 
 .. image:: wake.png
    :width: 90%
@@ -146,10 +149,12 @@ what the output latch held when the periphery came back, not a word of the
 array, so don't use it before the first read has completed.
 
 A PD change while CLK is low is seen one edge later than the same change while
-CLK is high, because the sequencer's clock gate takes its hold term through a
-latch that is open only while CLK is high. It is safe, and costs one cycle of
-wake-up or of entry. RST_N low puts the macro to sleep at once, without a
-clock, and keeps the array's data.
+CLK is high. It is safe, and costs one cycle of wake-up or of entry. While the
+macro sleeps with PD high, CLK stops at the first gate of the sequencer, so you
+can keep the clock running: the power-down current with CLK running is within
+1.2% of that with CLK stopped (table below). RST_N low puts the macro to
+sleep at once, without a clock, and keeps the array's data. A reset released
+in either phase of CLK wakes in the same number of edges.
 
 Mode changes
 ------------
@@ -165,25 +170,27 @@ The whole macro was run on transistors through each mode change, once, by
      - What the macro does (tt)
    * - Read in the cycle after a write to the same word
      - Returns the new word, with every bit flipping (``write_read``, access
-       1.763 ns).
+       1.729 ns).
    * - PD raised with a read
      - The read sampled with PD completes, and Q carries its word to the next
        edge. A write presented in the following cycle (DRAIN) is dropped,
        because READY is already low (``pd_read``).
    * - RST_N while active, during a read
-     - READY falls 0.41 ns after RST_N with no clock edge, the read is cut and
+     - READY falls 0.42 ns after RST_N with no clock edge, the read is cut and
        Q is forced low. All 256 cells keep their data, and with PD low the
-       macro wakes normally (``reset_active``).
+       macro wakes in the usual three edges after RST_N is released in the
+       low phase of CLK (``reset_active``).
    * - CS and WE high while waking
      - No write presented before READY reaches the array, and the first read
        returns the old word (``wake_access``).
    * - PD moved while CLK is low
      - Seen one edge later, both to wake and to sleep. PD released just after
-       a falling edge is the slowest wake-up, 46.51 ns at tt (``pd_low_phase``).
-       This case was not run at the other corners. No data is lost.
+       a falling edge wakes in 36.43 ns at tt (``pd_low_phase``), the slower
+       phase, which the wake bench signs off at every corner. No data is
+       lost.
 
-The pass of ``make modes`` behind these figures ran on commit 4080586 with
-uncommitted changes, the same circuit as the sign-off run below.
+The pass of ``make modes`` behind these figures ran on commit 3dd120f, the
+same circuit as the sign-off run below.
 
 Trim
 ----
@@ -211,15 +218,15 @@ every cell stay right at codes 0 and 3 (``trim_read`` and ``snm_trim`` in
      - 1021
      - 919
    * - Split at sense enable (mV)
-     - 298.8
-     - 233.9
-     - 216.0
-     - 146.3
+     - 373.4
+     - 296.1
+     - 288.3
+     - 208.1
    * - Read access (ns)
-     - 1.72
-     - 1.79
-     - 2.75
-     - 2.93
+     - 1.71
+     - 1.74
+     - 2.72
+     - 2.80
    * - Read SNM, mean / sigma of 50 samples (mV)
      - 273.5 / 14.1
      - 310.4 / 14.1
@@ -232,10 +239,14 @@ Electrical characteristics
 All figures are at trim code 2 with a 100 MHz clock, at the five corners of the
 sign-off: tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ff_hot (1.32 V, 85 C),
 sf_cold (1.08 V, -20 C) and fs_hot (1.08 V, 85 C). They come from the whole
-sign-off run of CI on commit c7c4762 (``.ci/run`` in a clean clone), the same
+sign-off run of CI on commit 7fa79da (``.ci/run`` in a clean clone), the same
 circuit as this page. The whole-macro rows simulate the extracted column slice
 with the rest of the macro on its schematics, the bitcell and sense amplifier
-rows the schematic.
+rows the schematic. The power-down current at tt, and with CLK stopped after two
+edges at tt and ff_hot, is from the review runs ``leak`` and
+``leak_clk_stopped`` of ``crossings/kumiko.toml`` (``signoff sim`` on commit
+7fa79da, outside CI): the first is the sign-off's ``leak`` deck at tt, the
+second a copy of it with CLK stopped low after two edges.
 
 .. list-table::
    :header-rows: 1
@@ -251,47 +262,87 @@ rows the schematic.
      - Source
    * - Read access, clock edge to Q (ns)
      - 4.0
-     - 1.769
-     - 2.851
-     - 1.285
-     - 2.216
-     - 2.281
+     - 1.732
+     - 2.766
+     - 1.266
+     - 2.174
+     - 2.224
      - extracted
    * - Bitline split at sense enable, worst of 8 reads (mV)
      - 100 min
-     - 253.4
-     - 171.2
-     - 330.3
-     - 192.7
-     - 237.4
+     - 313.3
+     - 226.1
+     - 376.2
+     - 232.8
+     - 303.8
      - extracted
-   * - Wake-up, PD low to the first correct read (ns)
+   * - Lowest bitline at sense enable, worst of 8 reads (mV)
+     - 600 min
+     - 851.2
+     - 814.2
+     - 904.8
+     - 827.7
+     - 728.8
+     - extracted
+   * - Read word line above the rail up to sense enable, worst of 8 reads (mV)
+     - 10
+     - -5.31
+     - 0.77
+     - -11.36
+     - -1.19
+     - -5.41
+     - extracted
+   * - Rail dip as a read's word line rises, worst of 8 reads (mV)
+     - 20
+     - 5.83
+     - 1.98
+     - 11.26
+     - 4.85
+     - 4.95
+     - extracted
+   * - Wake-up, PD low just after a falling edge to the first correct read (ns)
      - 50
-     - 41.30
-     - 42.45
-     - 40.81
-     - 41.76
-     - 41.84
+     - 36.23
+     - 37.28
+     - 35.76
+     - 36.65
+     - 36.76
      - extracted
    * - Rail error at the first read after wake-up (mV)
      - 10
-     - 0.05
-     - 0.18
-     - 0.25
-     - 0.58
+     - 1.36
      - 0.37
+     - 1.19
+     - 1.69
+     - 0.92
+     - extracted
+   * - Highest word line while waking, up to E2 (mV)
+     - 30
+     - 10.43
+     - 9.31
+     - 11.97
+     - 11.34
+     - 7.68
      - extracted
    * - Power-down current, CLK running (uA)
      - 4.0
+     - 0.02681
+     -
+     - 1.591
      -
      -
-     - 3.473
+     - extracted
+   * - Power-down current, CLK stopped after two edges (uA)
+     -
+     - 0.02651
+     -
+     - 1.580
      -
      -
      - extracted
    * - Active power, reads and writes alternating (mW)
      - 0.4
-     - 0.3465
+     - 0.3714
      -
      -
      -
@@ -323,11 +374,11 @@ rows the schematic.
      - schematic
    * - Sense offset, sigma of 50 samples (mV)
      - 15
-     - 10.78
+     - 10.77
      - 11.05
-     - 10.32
-     - 10.97
-     - 10.79
+     - 10.31
+     - 10.96
+     - 10.78
      - schematic
    * - Sense offset, mean of 50 samples (mV)
      - +/-5
@@ -339,27 +390,27 @@ rows the schematic.
      - schematic
    * - Sense amplifier resolve time (ps)
      - 200
-     - 53.7
-     - 93.8
-     - 34.7
-     - 76.7
-     - 63.8
+     - 53.4
+     - 92.8
+     - 34.5
+     - 75.8
+     - 63.5
      - schematic
    * - Model error in the split at sense enable (%)
      - 10
-     - 4.46
-     - 4.22
-     - 5.58
-     - 5.85
-     - 3.95
+     - 1.96
+     - 2.27
+     - 3.03
+     - 3.93
+     - 1.04
      - model
 
 The read SNM, mean minus 4 sigma at the worst corner, is 178.80 mV (limit
 50 mV), and the write margin 176.23 mV (limit 150 mV). At 1.0 V the read SNM's
-mean minus 4 sigma is 166.74 mV. The minimum operating voltage from the model
-is 0.852 V, at ss_cold, in the same run (0.853 V on the finer supply grid of
-the VDD sweep below). At the other corners every supply of the run's grid,
-down to 0.80 V, passes.
+mean minus 4 sigma is 166.74 mV. In the same run the model bench reads at
+1.0 V and at each corner's own supply, and both pass at every corner, so its
+minimum operating voltage prints 1.0 V, an upper bound; the VDD sweep below
+resolves it.
 
 Curves
 ------
@@ -403,12 +454,13 @@ its minimum operating voltage is where that happens with a probability of
 The model bench runs at every corner in CI (``model`` in
 ``signoff/kumiko.toml``). Its transistor reference is its own read of the 16
 drawn slices through the row driver on the rail and the sense-enable chain.
-The figures below are from the runs of ``make vdd-sweep`` (commit 24d91e3 with
-uncommitted changes in files that the model bench does not use), which run the
-same bench with more supply points. The sigma of the read SNM and of the sense
-offset are set beside the 50-sample sigma of the snm and offset benches at the
-same corner, from the sign-off run of commit c7c4762, whose model bench gave
-the same figures at sense enable as the sweep.
+The figures below, at each corner's own supply, are from its runs in the
+sign-off run of CI on commit 7fa79da, beside the 50-sample sigma of the snm and
+offset benches at the same corner from the same run. The minimum operating
+voltage is from the runs of ``make vdd-sweep``, which run the same bench with
+more supply points. Its last pass ran on commit 24d91e3, before this design's
+decoder buffers and kick, and was not rerun on this design, so that row and
+the curves below are of the earlier design.
 
 .. list-table::
    :header-rows: 1
@@ -420,35 +472,35 @@ the same figures at sense enable as the sweep.
      - sf_cold
      - fs_hot
    * - Split at sense enable, model (mV)
-     - 243.5
-     - 148.7
-     - 333.3
-     - 160.5
-     - 247.5
+     - 316.3
+     - 218.0
+     - 389.9
+     - 214.4
+     - 324.1
    * - Split at sense enable, transistors (mV)
-     - 233.1
-     - 142.7
-     - 315.7
-     - 151.7
-     - 238.1
+     - 310.2
+     - 213.2
+     - 378.4
+     - 206.3
+     - 320.8
    * - Model error at sense enable (%, at most 10)
-     - 4.46
-     - 4.22
-     - 5.58
-     - 5.85
-     - 3.95
+     - 1.96
+     - 2.27
+     - 3.03
+     - 3.93
+     - 1.04
    * - Model error 0.1 ns after the word line's 50% point (%)
-     - 10.6
-     - 33.8
-     - 11.4
-     - 15.7
-     - 11.1
+     - 7.5
+     - 8.1
+     - 9.2
+     - 9.4
+     - 5.3
    * - Word line to sense enable, model block run / transistors (ps)
-     - 190.0 / 190.9
-     - 290.0 / 291.2
-     - 139.9 / 140.4
-     - 224.4 / 225.2
-     - 249.4 / 250.6
+     - 175.9 / 176.5
+     - 257.4 / 258.3
+     - 129.9 / 130.4
+     - 201.1 / 201.6
+     - 233.6 / 234.6
    * - Bitline capacitance (fF)
      - 28.3
      - 28.2
@@ -457,12 +509,12 @@ the same figures at sense enable as the sweep.
      - 28.2
    * - Read SNM sigma, model / snm bench (mV)
      - 11.1 / 14.1
-     - 11.4 / 14.6
+     - 11.4 / 14.5
      - 10.8 / 13.7
      - 11.6 / 14.5
      - 10.9 / 13.9
    * - Sense offset sigma, model / offset bench (mV)
-     - 10.5 / 10.8
+     - 10.6 / 10.8
      - 11.4 / 11.1
      - 9.3 / 10.3
      - 10.9 / 11.0
@@ -480,8 +532,8 @@ length and mobility. Its sense offset sigma agrees within 10% (9.4% below at
 ff_hot, within 3.1% elsewhere). A read upset is far less likely than a sense
 failure at every supply of the sweep (the read SNM stays above 160 mV), so the
 minimum operating voltage is set by the split at sense enable against the
-offset. Early in the read, where the split is a few tens of millivolts, the
-model is further off (up to 34% at 0.1 ns at ss_cold), because the word line's
+offset. Early in the read, 0.1 ns after the word line's 50% point, the
+model is further off (up to 9.4% at 0.1 ns, at sf_cold), because the word line's
 coupling into the conducting access device lifts BL, which the model leaves out.
 The minimum operating voltage is a prediction of the model alone, at 100 MHz
 with the word line on the rail at code 2. At ss_cold, 0.70 and 0.75 V, SAE

@@ -341,10 +341,11 @@ the rail select and READY now turn on together at E2, and the first access is
 taken at E3. The rail is already within its error at E3 because the boost
 charges it from E1, and the header's inrush with the whole header turning on
 at once is judged by ``header_inrush`` (5 mA) on the header bench, which now
-loads VDDP as the macro does. At ss_cold the wake-up is 37.28 ns with the rail
-0.44 mV from its settled level at the first read and no word line above
-9.1 mV while waking (``signoff sim signoff/kumiko.toml wake --corner
-ss_cold``, with 3 pF of rail decoupling).
+loads VDDP as the macro does. Over the corners the wake-up is 35.76 to
+37.28 ns (worst at ss_cold, 25% under the limit), with the rail within
+1.69 mV of its settled level at the first read and no word line above 12.0 mV
+while waking (the clean-clone CI run of commit 7fa79da). The rail alone under
+mismatch keeps less margin at E3; see "Rows with less than 10% to spare".
 
 Reset released in the low phase of CLK
 --------------------------------------
@@ -446,6 +447,58 @@ is the figure that would show it reaching the cell. A slower rise of the
 driver's input, from a gate with a weaker pull-up, would shrink it at the
 cost of the write's end order, and is left to the drawing of the rows.
 
+Operating point at sf_cold with the kick on VWLR
+------------------------------------------------
+
+With the kick's capacitor moved onto VWLR, the clean-clone CI run of commit
+af015f9 lost the access bench at sf_cold: its operating point failed in
+dynamic and true gmin stepping, in source stepping and in the transient
+operating point, and every node came back NaN. The same deck with the
+capacitor on VWLD, or with ``rshunt=1e12`` (1 TOhm from every node to ground),
+found its operating point in dynamic gmin stepping; gating the kick with RD or
+not made no difference (ngspice on copies of the run's own deck, 3 ns each).
+The inverse pattern bench at reltol=1e-4 failed both gmin steppings at
+sf_cold without it, and found its operating point with it. Both
+benches now set ``rshunt=1e12``, which draws about a picoampere a node at the
+supply, far under any figure of either bench; the leak bench, whose figure is
+tens of nanoamperes at tt, does not use it. With it the access bench ran to
+its end at sf_cold (2.174 ns, 232.8 mV split). At ss_cold, beside the CI run
+without it, the access time moved from 2.76579 to 2.76594 ns, the split from
+225.85 to 226.08 mV, the low bitline from 813.94 to 814.17 mV, the rail's dip
+from 1.99 to 1.98 mV and the word line over the rail from 0.91 to 0.77 mV,
+1.3% of that row's 10 mV, the largest move (ngspice on copies of the CI run's
+decks of commit af015f9 with the option added).
+
+Rows with less than 10% to spare
+--------------------------------
+
+One locked row and two of the project's own are met with less than 10% of
+their limits to spare in the clean-clone CI run of commit 7fa79da, each as
+the price of a repair above.
+
+``rail_startup_tt`` and ``rail_startup_fs_hot``, the project's rows of the
+rail alone at the first read after wake-up, worst of 50 mismatch samples:
+6.473 mV at tt (7.5% under the 7 mV limit) and 6.340 mV at fs_hot (9.4%
+under), against
+2.739 mV at tt in the CI run of commit c7c4762. The first read now comes at E3,
+10 ns sooner after the boost starts at E1, and the decoupling capacitor grew
+from 2 to 3 pF for the rail's dip, while the boost was sized for 2 pF and
+E4. The worst sample is the same sample 2 at every corner, so the boost's own
+mismatch sets it. The wake-up at the worst phase would need the fourth edge
+back to give the rail its margin (47.65 ns against 50 ns at ss_cold before the
+sequencer lost WAKE2, 4.7% to spare), so the rail keeps the tighter margin.
+A stronger boost, retuned on the 3 pF capacitor for E3, would win it back; it
+is not done here, and belongs with the drawing of the rail.
+
+``active_power``, a locked row, reads and writes alternating at tt: 0.3714 mW against
+0.4 mW (7.2% to spare), against 0.3465 mW at commit c7c4762, 24.9 uW more.
+In that span the final decoder gates and their copy gained their buffers, the
+word line driver grew to 6 um and the read select switch to 16 um, the kick
+was added, all for ``word_line_rise`` and the rail's dip, and the sequencer's
+clock gate changed; how much each takes was not measured. Smaller buffers
+would give back part of it at the cost of the rise's margin; that trade is
+not made here.
+
 Inverse pattern stopped at the default tolerance
 ------------------------------------------------
 
@@ -455,9 +508,10 @@ tolerance. It is the failure that the review met with a random sequence at
 sf_cold, which ran to its end at reltol=1e-4. At reltol=1e-4 the inverse bench
 ran to its end, but took twice as long as the checkerboard, the longest run of
 CI. With a hundred Newton iterations a time point (``itl4=100``) in place of
-ten, it runs to its end at the default tolerance with the same count of wrong
-bits, zero, so it keeps the default. A run that stops voids its rows, and is
-never a pass.
+ten, it ran to its end at the default tolerance at ss_cold with the same count
+of wrong bits, zero, but the clean-clone CI run of commit af015f9 lost it at
+sf_cold with "timestep too small" 347 ns in, so it runs at reltol=1e-4. A run
+that stops voids its rows, and is never a pass.
 
 Solver tolerance of each bench
 ------------------------------
@@ -467,9 +521,10 @@ time or a split, or whose run stopped at the default, sets reltol=1e-4: the
 access time moved by 69 ps at ss_cold between the two, and a random sequence at
 sf_cold stopped at the default and ran to its end at 1e-4. The others keep the
 default reltol=1e-3 because their figures are counts of wrong bits, edge
-counts or an average supply power, none of which is a time or a split. Only
-the inverse pattern bench was loosened, from 1e-4 back to the default, with
-the side-by-side runs in its row below.
+counts or an average supply power, none of which is a time or a split. The
+inverse pattern bench was loosened from 1e-4 to the default on side-by-side
+runs at ss_cold, and went back to 1e-4 when CI lost it at sf_cold (its row
+below); no bench is looser than it was.
 
 .. list-table::
    :header-rows: 1
@@ -479,9 +534,10 @@ the side-by-side runs in its row below.
      - reltol
      - Why
    * - access
-     - 1e-4
+     - 1e-4, rshunt
      - access time and split at SAE; 2.851 against 2.920 ns at ss_cold
-       between 1e-4 and the default in the review
+       between 1e-4 and the default in the review. The 1 TOhm shunts hold
+       its operating point at sf_cold (above)
    * - wake
      - 1e-4
      - wake-up time and the rail's error at the first read
@@ -512,12 +568,15 @@ the side-by-side runs in its row below.
        and 0.0262 uA at 1e-4, so the default's charge error at each edge
        was a third of the figure
    * - pattern_inverse
-     - default, itl4=100
+     - 1e-4, rshunt
      - it stopped with "timestep too small" at 55.7 ns at ss_cold at the
        default with ten iterations a time point. At reltol=1e-4 it ran to its
        end with no wrong bit in 35.5 minutes, and at the default with a
        hundred iterations a time point also with no wrong bit, in 18.6
-       minutes (both at ss_cold on a machine running 11 simulations)
+       minutes (both at ss_cold on a machine running 11 simulations). In the
+       clean-clone CI run of commit af015f9 the default with a hundred
+       iterations stopped at sf_cold, 347 ns into its 370 ns, so it went
+       back to 1e-4, with the 1 TOhm shunts for its operating point
    * - model decks
      - 1e-4
      - the word line, cell current and split runs whose times and splits the
@@ -531,9 +590,54 @@ the side-by-side runs in its row below.
        must still end, and a stop voids its rows
    * - power
      - default
-     - active power averaged over 16 cycles, 0.35 mW at tt, where the
+     - active power averaged over 16 cycles, 0.37 mW at tt, where the
        solver's charge error is nanoamperes
    * - header, writedrv
      - default
      - a droop, an inrush peak, an off leakage and a bitline level of block
        runs, none a time or a split
+
+CI time
+-------
+
+The clean-clone CI run of commit 7fa79da, with an empty HOME and nothing else
+running on 8 cores, took 74 minutes (1:13:40) against the aim of 30, and its
+runs add up to 557 core-minutes against the aim of 180. Its slowest runs
+(minutes from each run's command file to its log's last line):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Minutes
+   * - ``pattern_inverse`` at tt, ss_cold, ff_hot, sf_cold, fs_hot
+     - 35.2, 33.7, 33.5, 34.9, 32.9
+   * - ``pattern`` at tt, ss_cold, ff_hot, sf_cold, fs_hot
+     - 15.0, 14.5, 16.3, 18.6, 14.2
+   * - ``access`` and ``wake`` at sf_cold
+     - 12.9 each
+
+What stands in the way:
+
+- The two pattern benches. Each simulates the whole macro with the 16
+  extracted slices through 37 cycles, and the inverse one runs at
+  reltol=1e-4, since at the default it stopped at ss_cold and, with a
+  hundred iterations a time point, at sf_cold. Their ten runs make up
+  249 core-minutes, 45% of the sum,, and the inverse ones alone set CI's floor:
+  they start after the first wave of runs and end last but for the faults.
+- The access and wake benches, five runs each of 11 to 13 minutes, whole
+  macro transients; the access bench saves every bitline for its measures.
+- The 50-sample benches: offset at six rows and rail at five, each sample a
+  run of its own, and the planted faults, which run the offset bench at tt,
+  the rail bench at ss_cold and the model bench at tt once more.
+
+What was done: the pattern run was split in two, so that no run holds both
+patterns; the model bench's CI grid holds two supplies a corner, 1.0 V and the
+corner's own, which brought it from about 11 minutes a corner to about 5; the
+inverse pattern's tolerance was loosened on side-by-side runs at ss_cold and
+went back when CI lost it at sf_cold. What was not tried: the macro benches'
+0.1 ns cap on the time step, which holds every run to at least 3700 points;
+one slice with lumped loads in place of the row of 16 extracted slices in the
+block benches; and a shorter pattern that still writes and reads every word.
+Each of these changes what a bench sees, so each needs its own side-by-side
+runs at ss_cold before it can stand.

@@ -269,7 +269,9 @@ sign-off run that the README names.
        fails its row. The rail's dip missed with 3 pF of decoupling (20.1 mV at
        ss_cold) and with 3.3 pF at the fast corners (31.4 mV at ff_hot), so a
        kick in the sense-enable chain now returns the charge of a read's word
-       line to VWLR as it rises.
+       line to VWLR as it rises; on VWLD it had lifted the word line over the
+       rail, which the access bench's own row ``read_word_line_level`` now
+       judges up to SAE.
      - ``wake`` and ``access`` at every corner.
    * - R24
      - Read access moved by 69 ps at ss_cold between reltol=1e-4 and the
@@ -324,7 +326,8 @@ sign-off run that the README names.
      - medium
      - The pattern run is split into the checkerboard and its inverse, each
        over an array preloaded by ``.ic`` and read back; the model bench's CI
-       grid is VDD 1.0 V and the corner's own supply.
+       grid is VDD 1.0 V and the corner's own supply. CI still takes 74
+       minutes and 557 core-minutes of runs (the design notes, "CI time").
      - CI's time and its five slowest runs in the README.
    * - R31
      - One flow run for all the VDDP logic can't face every edge its nets
