@@ -458,9 +458,7 @@ The figures below, at each corner's own supply, are from its runs in the
 sign-off run of CI on commit 7fa79da, beside the 50-sample sigma of the snm and
 offset benches at the same corner from the same run. The minimum operating
 voltage is from the runs of ``make vdd-sweep``, which run the same bench with
-more supply points. Its last pass ran on commit 24d91e3, before this design's
-decoder buffers and kick, and was not rerun on this design, so that row and
-the curves below are of the earlier design.
+more supply points, on commit 7fa79da.
 
 .. list-table::
    :header-rows: 1
@@ -520,10 +518,10 @@ the curves below are of the earlier design.
      - 10.9 / 11.0
      - 10.6 / 10.8
    * - Minimum operating voltage, model (V)
-     - 0.715
-     - 0.853
      - 0.70 or lower
-     - 0.761
+     - 0.789
+     - 0.70 or lower
+     - 0.712
      - 0.70 or lower
 
 The model's read SNM sigma is about 21% below the 50-sample figure, because it

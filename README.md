@@ -177,10 +177,9 @@ model bench runs at two supplies a corner, 1.0 V and the corner's own, the
 supplies its printed figures need, so the minimum operating voltage
 (`vmin_model`) prints 1.0 V at every corner as an upper bound: both supplies
 pass everywhere. The VDD sweep (`make vdd-sweep`, recorded in
-`doc/model_vdd.csv` with its command and commit) resolves it; its last pass
-ran on commit 24d91e3, before this design's decoder buffers and kick, and gave
-0.715 V at tt, 0.853 V at ss_cold, 0.761 V at sf_cold and 0.70 V or lower at
-ff_hot and fs_hot. It was not rerun on this design.
+`doc/model_vdd.csv` with its command and commit) resolves it: on commit
+7fa79da, 0.789 V at ss_cold and 0.712 V at sf_cold, and 0.70 V or lower, the
+sweep's lowest point, at tt, ff_hot and fs_hot.
 The model's spreads come from 10 mV threshold shifts scaled by the kit's
 mismatch coefficients. Its read SNM sigma, 10.8 to 11.6 mV, is about 21% below
 the snm bench's 50-sample sigma (13.66 to 14.55 mV), because it counts
