@@ -393,7 +393,8 @@ bench's new row ``rail_read_dip`` read 20.11 mV at ss_cold against its 20 mV
 budget, and with 3.3 pF (47 um square) 18.59, 24.08, 31.42, 21.76 and
 21.28 mV at ss_cold, tt, ff_hot, sf_cold and fs_hot: the charge grows faster
 than the supply at the fast corners, and the capacitor would have needed about
-6 pF. The sense-enable chain now carries a kick. A gate of its own, timed as
+6 pF (``signoff sim signoff/kumiko.toml access`` at each corner, on the
+design before the kick). The sense-enable chain now carries a kick. A gate of its own, timed as
 the decoder's final gate and its first inverter, lifts the bottom plate of a
 60 fF MIM capacitor on VWLR as a read's word line rises, so that it returns
 about the charge that the row and the copy take. The capacitor's fall at the
@@ -504,7 +505,8 @@ Inverse pattern stopped at the default tolerance
 
 The first run of the inverse checkerboard bench stopped at ss_cold with
 "timestep too small" at 55.7 ns, on the harness's CLK node, at the default
-tolerance. It is the failure that the review met with a random sequence at
+tolerance (``signoff sim signoff/kumiko.toml pattern_inverse --corner
+ss_cold``). It is the failure that the review met with a random sequence at
 sf_cold, which ran to its end at reltol=1e-4. At reltol=1e-4 the inverse bench
 ran to its end, but took twice as long as the checkerboard, the longest run of
 CI. With a hundred Newton iterations a time point (``itl4=100``) in place of

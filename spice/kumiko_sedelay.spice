@@ -19,7 +19,10 @@ XDRV dwlb DEL VWLD VDD VSS kumiko_wldrv
 * nothing from VWLR and holds VWLD at VDD.
 * The cap's fall at WLEN's fall takes the charge back while no word line is
 * up. Its own gate keeps the kick's load off the copy's timing.
+* nand4_1, the decoder's final gate, for the same delay from WLEN
 XKGATE kickb WLEN RD hi hi VDDP VSS sg13g2_nand4_1
+* inv_2, the decoder's first buffer, so that the kick rises with the word line
+* and drives the 60 fF in about the word line's own rise
 XKINV kick kickb VDDP VSS sg13g2_inv_2
 XCKICK VWLR kick cap_cmim w=6.3e-6 l=6.3e-6 m=1
 
