@@ -61,7 +61,8 @@ Pins
      - input
      - VDD
      - Asynchronous reset of the sequencer, active low. Reset leaves the macro
-       asleep
+       asleep. Hold RST_N low while VDD ramps up, because the sequencer has no
+       power-on reset.
    * - READY
      - output
      - VDD

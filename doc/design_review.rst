@@ -354,3 +354,9 @@ sign-off run that the README names.
        OR gate, whose outputs the sleep state holds.
      - ``leak`` at ff_hot (``pd_leakage``) and at tt, and the review variant
        ``leak_clk_stopped`` at both, in the datasheet.
+   * - R34
+     - No power-on reset: powered up with the clock-gate latch at 1 and PD low,
+       the sequencer can stay in a code with READY high.
+     - high
+     - RST_N pin rows: hold RST_N low while VDD ramps up.
+     - No bench; documents only.

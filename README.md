@@ -243,7 +243,7 @@ less than 10% to spare.
 | D[15:0] | input | VDDP | Write data |
 | Q[15:0] | output | VDD | Read data, held until the next read and forced low while the periphery is isolated |
 | PD | input | VDD | Power-down request, sampled at the rising edge. A change while CLK is low is seen one edge later |
-| RST_N | input | VDD | Asynchronous reset of the sequencer, active low. Reset leaves the macro asleep |
+| RST_N | input | VDD | Asynchronous reset of the sequencer, active low. Reset leaves the macro asleep. Hold RST_N low while VDD ramps up, because the sequencer has no power-on reset. |
 | READY | output | VDD | High when an access presented at the next rising edge will be taken |
 | TRIM[1:0] | input | VDD | Static underdrive step. Code 2 is the signed-off setting |
 | VDD, VSS | supply | | 1.08 to 1.32 V |
